@@ -1,0 +1,30 @@
+# ubiety-pi: `make run` builds the committed library, `make test` is the test command
+SHELL := /bin/bash
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+CORNERS := tt ss ff
+CELLS := INVx8_ASAP7_75t_SL BUFx4_ASAP7_75t_L
+SAMPLE := INVx8_ASAP7_75t_SL
+
+.PHONY: run test report
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --disable-pip-version-check -e .
+	touch $@
+
+run: $(VENV)/installed
+	$(BIN)/ubiety-pi characterise --cells $(CELLS) --corners $(CORNERS) \
+		--library liberty/ubiety --sample $(SAMPLE) --sample-library liberty/sample/ubiety_sample
+
+# each stage prints its wall and core time
+test: $(VENV)/installed
+	@echo "=== stage pytest"; time $(BIN)/pytest -q
+	@echo "=== stage sample rebuild"; \
+		time $(BIN)/ubiety-pi characterise --cells $(SAMPLE) --corners $(CORNERS) --library build/lib/ubiety_sample
+	@echo "=== stage signoff"; time signoff run signoff/ubiety.toml
+	@echo "=== stage pending"; time $(BIN)/ubiety-pi pending signoff/pending signoff/ubiety.toml
+
+report: $(VENV)/installed
+	$(BIN)/ubiety-pi report-liberty build/signoff/ubiety/report.json reports/liberty.md

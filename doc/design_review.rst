@@ -1,0 +1,176 @@
+Design review findings
+======================
+
+This table follows the findings raised against the first plan of ubiety-pi and the cases of a
+second reading of the plan. Each row gives the case that fails, how much it matters, what we
+changed, and the test or run that keeps it fixed. A row whose part is not built yet names the
+part that will bring its test; those parts stand in ``signoff/pending`` under ``plan:`` keys.
+
+Severity is *high* where a wrong figure would reach a user's timing without any check failing,
+*medium* where a check would fail or stop for the wrong reason, and *low* where only cost or
+clarity suffers.
+
+Findings on the first plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - OpenSTA 3.1.0 applies a pi read from ``*R_NET`` to the rising output edge only. With
+       INVx8_ASAP7_75t_SL into 200 um of M2 the falling arc sees the bare pin load and no wire,
+       and nothing is printed.
+     - high
+     - The reduced SPEF is written as a small ``*D_NET`` and ``*R_NET`` is not used.
+     - Not built yet. The SPEF writer (``plan:export/spef``) brings a test that reads the file
+       into ``sta`` and requires the pi model in ``report_dcalc`` on both edges.
+   * - 2
+     - The pi of O'Brien and Savarino names the far capacitance C2, while SPEF's
+       ``*C2_R1_C1`` puts C2 at the driver. Copying the names across more than doubles Ceff.
+     - high
+     - Code and documents say C_near, R_pi and C_far only.
+     - Not built yet. The nets part (``plan:nets/pi``) brings a uniform-line test that expects
+       C/6 at the driver in ``sta``'s printed pi.
+   * - 3
+     - The path check replayed ``sta``'s own wire model, because ``write_path_spice`` turns a
+       reduced net into a pi and a VCVS. It also stops on the kit's ``PM_`` subcircuits and
+       writes no temperature.
+     - high
+     - Paths are exported from a session holding the full tree, with stub cells that are then
+       replaced by the prepared kit cells, and ``.temp`` is added. Reduced SPEF and SDF are
+       read in sessions of their own.
+     - Not built yet. The path correlation (``plan:sta/path-spef``) brings a test on the
+       exported deck's resistors and temperature, and the ``*C_UNIT`` fault.
+   * - 4
+     - A pending row on an accuracy figure turns FAIL into OPEN, which exits 0.
+     - high
+     - No accuracy item may stand on the pending list, and CI fails if one does.
+     - ``ubiety-pi pending`` runs in ``make test``; ``tests/test_pending.py`` plants accuracy
+       rows and expects the check to fail.
+   * - 5
+     - One internal gate net cannot stand for every arc of XOR2xp5 or the FAx1 sum. With
+       XOR2xp5 A to Y and B = 1 the internal NOR net stays low while A moves.
+     - high
+     - The driver model is fitted per arc, on the output-stage gate net that toggles under that
+       side state, and an arc whose gate swings less than 90 % of VDD is refused.
+     - Not built yet. The driver fits (``plan:drivers/alpha-power``) bring the XOR2xp5 tests
+       with B = 1 and B = 0.
+   * - 6
+     - Cutting the D4 connection coefficients at a threshold let quadrature noise choose the
+       stencil length.
+     - medium
+     - The stencil length comes from the support of the scaling function's autocorrelation,
+       seven coefficients for four vanishing moments, and values beyond it must lie below the
+       quadrature's error estimate.
+     - Not built yet. The MRTD solver (``plan:lines/mrtd``) brings tests of the moment
+       invariant, the support length and the first coefficient.
+   * - 7
+     - A three-moment pi cannot meet 5 % or 2 ps at the driver pin of a resistively shielded
+       net. INVx8 into 200 um of M2 gives 6.3 ps on the tree and 8.6 ps on the pi.
+     - medium
+     - Timing is judged at each load pin against the cell driving the full tree. The Ceff
+       iteration is judged against the cell driving the same pi, and pi against tree at the
+       driver pin is reported apart. Slew uses its own Ceff.
+     - Not built yet. The nets part (``plan:nets/load-pin``) adds the 200 um M2 case.
+   * - 8
+     - Characterisation was undercounted. Six drivers have 42 sensitised arcs per corner, and
+       full 7x7 grids at three corners cost about 313 core-minutes.
+     - medium
+     - ``make run`` builds and commits the full library. CI rebuilds a fixed sample and
+       ``[[rebuilt]]`` compares it with the committed one. Grids grow only where a midpoint
+       check asks for it.
+     - ``make test`` prints the wall and core time of each stage. See ``reports/liberty.md``.
+   * - 9
+     - A fixed 600 ps window misses the output of INVx8 at SS with a 320 ps input and
+       368.64 fF, whose 10 % crossing lies near 700 ps.
+     - high
+     - The stop time is sized per point from the kit's delay and slew, and a run missing a
+       crossing is repeated once with twice the window before it fails.
+     - ``tests/test_runner.py`` runs that point on both edges and requires every figure from
+       the first window.
+   * - 10
+     - MRTD step counts were too low. 500 cells on 200 um of M2 need a step near 2 fs and about
+       a million steps.
+     - low
+     - The cell count follows accuracy against the ladder, the window follows the RC response,
+       and cost is counted as steps times the measured cost of a step.
+     - Not built yet. The solvers (``plan:lines/mrtd``) bring a benchmark script printing cells,
+       steps, step size and run time per case.
+   * - 11
+     - An L-section ladder did not converge within five doublings.
+     - medium
+     - The ladder uses symmetric pi segments, which converge at second order, and reports a
+       Richardson estimate. Runs are cached by deck text.
+     - Not built yet. The ladder (``plan:lines/ladder``) prints its convergence table.
+   * - 12
+     - A coupling sign flip planted in the C matrix could only crash at the build-time check,
+       and a crash is no catch.
+     - medium
+     - The check stays. The fault is planted after it, in the coupling term of the update, so
+       the run ends with a wrong victim peak.
+     - Not built yet. The solvers bring the ``[[fault]]`` and a unit test of the check on a
+       flipped matrix (``plan:faults/coupling-sign``).
+   * - 13
+     - ngspice 45 exits 0 when a ``.meas`` inside a ``.control`` block fails, and reports it on
+       stderr only.
+     - high
+     - The runner reads both streams on every run, requires every expected figure and never
+       supplies a default.
+     - ``tests/test_runner.py`` runs decks with an impossible measure, a missing figure and a
+       syntax error, and each raises ``SimulationError``.
+   * - 14
+     - ngspice's CPL model diverges on the paper's line with a timestep error near 0.5 ns, so
+       it cannot be the second simulation of the paper case.
+     - medium
+     - The second method is the exact even and odd mode solution in the frequency domain,
+       returned to time by FFT.
+     - Not built yet. The paper-case bench (``plan:lines/paper-case``) prints the ladder
+       against the modal solution.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - An accuracy row scored over the published cases only can never fail. A 1 mm path that
+       misses by 14 % would leave the set and the row would pass on the rest.
+     - high
+     - Each accuracy row is scored over a fixed, committed case list for every cell and corner
+       in the library. A missing or failing case fails the row. Only a cell, arc or corner may
+       be left out, and it then stands in ``signoff/pending`` by name with its error.
+     - Not built yet. The rule is written into each accuracy part's row in
+       ``signoff/pending``, and each bench brings its committed case list.
+   * - 16
+     - A reduced SPEF that hangs every load from the pi's inner node needs a negative branch
+       resistor for a load near the driver. With 1 fF at the driver pin and a 1 kOhm branch to
+       20 fF, the near load would need about -20 kOhm, and clamping it to zero times that load
+       about 20 ps late. A read-back row on the pi alone does not see it.
+     - high
+     - The reduced tree keeps the sinks' branch points, with positive elements only, and
+       matches both the pi and each load's Elmore delay. The read-back row holds every load's
+       Elmore delay as well.
+     - Not built yet. The SPEF writer and read-back (``plan:export/spef``,
+       ``plan:export/spef-readback``) carry the rule.
+   * - 17
+     - The delay of coupled lines switching together is neither judged against the cell nor
+       passed to ``sta``. An out-phase delay 20 % off could pass every row, because the quiet
+       victim's peak depends mostly on its holding driver.
+     - high
+     - A row holds in-phase and out-phase 50 % delay to the transistor-level bus within 5 % or
+       2 ps, and the two are written as the minimum and maximum SDF ``INTERCONNECT`` delays.
+     - Not built yet. The crosstalk part (``plan:xtalk/bus-delay``) brings the row and the SDF
+       export.

@@ -1,0 +1,176 @@
+"""The largest and worst values that characterisation picks, each tried in both orders."""
+
+import itertools
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ubiety_pi.characterise import cell, crosscheck, logic
+from ubiety_pi.characterise.tables import stop_time
+from ubiety_pi.kit import Conventions, Corner
+
+VDD = 0.7
+INDEX = ([10.0, 40.0], [1.0, 4.0])
+CONVENTIONS = Conventions(
+    time_unit="1ps",
+    capacitance_unit="1ff",
+    voltage_unit="1V",
+    current_unit="1mA",
+    leakage_power_unit="1pW",
+    pulling_resistance_unit="1kohm",
+    input_threshold_rise=50.0,
+    input_threshold_fall=50.0,
+    output_threshold_rise=50.0,
+    output_threshold_fall=50.0,
+    slew_lower_rise=10.0,
+    slew_upper_rise=90.0,
+    slew_lower_fall=10.0,
+    slew_upper_fall=90.0,
+    slew_derate=1.0,
+)
+
+
+class TableKit:
+    def __init__(self, tables):
+        self._tables = tables
+
+    def tables(self, cell_name, corner):
+        return self._tables
+
+
+class ScriptedContext(cell.Context):
+    """A context whose ngspice runs are answered by a function of the job."""
+
+    answer = None
+
+    def run(self, jobs, title):
+        self.jobs = jobs
+        return [self.answer(job) for job in jobs]
+
+
+def xor_context(tmp_path, tables=None):
+    kit = TableKit(tables or {("Y", "A", "cell_rise"): [(*INDEX, np.full((2, 2), 10.0))]})
+    return ScriptedContext(
+        cell="XOR2xp5_ASAP7_75t_L",
+        kit=kit,
+        corner=Corner("tt", VDD, 25.0, Path("7nm_TT.pm")),
+        conventions=CONVENTIONS,
+        root=tmp_path,
+        workers=1,
+        netlist="",
+        ports=["VSS", "VDD", "A", "B", "Y"],
+        inputs=["A", "B"],
+        outputs=["Y"],
+    )
+
+
+def xor_arcs():
+    expression = logic.Expression("A ^ B")
+    vectors = logic.vectors(["A", "B"])
+    return logic.arcs({"Y": [(v, expression(v)) for v in vectors]}, ["A", "B"])
+
+
+def side_bit(job):
+    (level,) = job.params["side"].values()
+    return int(level > VDD / 2)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_pin_capacitance_takes_largest_side_state(tmp_path, swap):
+    # larger rise and fall on different sides
+    femtofarads = {(0, "rise"): 1.0, (1, "rise"): 1.5, (0, "fall"): 1.4, (1, "fall"): 1.2}
+    if swap:
+        femtofarads = {(1 - bit, edge): value for (bit, edge), value in femtofarads.items()}
+    context = xor_context(tmp_path)
+
+    def answer(job):
+        edge = job.params["input_edge"]
+        sign = 1.0 if edge == "rise" else -1.0
+        return {"pin_charge": sign * femtofarads[(side_bit(job), edge)] * 1e-15 * VDD}
+
+    context.answer = answer
+    found = cell.pin_capacitance(context, xor_arcs(), 20.0, 2.0)
+
+    assert found["A"] == pytest.approx({"rise": 1.5, "fall": 1.4})
+    assert found["B"] == pytest.approx({"rise": 1.5, "fall": 1.4})
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_pin_charge_window_follows_longest_kit_table(tmp_path, order):
+    entries = [(*INDEX, np.full((2, 2), 10.0)), (*INDEX, np.full((2, 2), 90.0))]
+    context = xor_context(tmp_path, {("Y", "A", "cell_rise"): [entries[k] for k in order]})
+    context.answer = lambda job: {"pin_charge": (1.0 if job.params["input_edge"] == "rise" else -1.0) * 1e-15}
+
+    cell.pin_capacitance(context, xor_arcs(), 20.0, 2.0)
+
+    expected = stop_time(context.full_ramp(20.0), 90.0, 90.0) * 1e-12
+    assert [job.params["stop"] for job in context.jobs] == pytest.approx([expected] * len(context.jobs))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_transition_window_follows_slowest_kit_table(tmp_path, order):
+    delays = [(*INDEX, np.array([[5.0, 30.0], [8.0, 40.0]])), (*INDEX, np.array([[9.0, 20.0], [6.0, 50.0]]))]
+    slews = [(*INDEX, np.array([[4.0, 60.0], [7.0, 70.0]])), (*INDEX, np.array([[6.0, 50.0], [5.0, 90.0]]))]
+    tables = {
+        ("Y", "A", "cell_rise"): [delays[k] for k in order],
+        ("Y", "A", "rise_transition"): [slews[k] for k in order],
+    }
+    context = xor_context(tmp_path, tables)
+    arc = next(a for a in xor_arcs() if a.related == "A" and a.sense == "positive_unate")
+
+    job = cell.TransitionStore(context, [arc]).job(arc, "rise", 10.0, [1.0, 4.0])
+
+    full = context.full_ramp(10.0)
+    expected = [stop_time(full, 9.0, 6.0) * 1e-12, stop_time(full, 30.0, 60.0) * 1e-12]
+    assert [point["stop"] for point in job.params["points"]] == pytest.approx(expected)
+
+
+class AnalyticStore:
+    """Delay and slew that bilinear interpolation meets exactly, except for chosen bumps in delay."""
+
+    table = cell.TransitionStore.table
+
+    def __init__(self, arcs, bumps):
+        self.arcs = arcs
+        self.bumps = bumps
+        self.values = {}
+
+    def fill(self, slews, loads, title):
+        for arc, edge, slew, load in itertools.product(self.arcs, cell.EDGES, slews, loads):
+            base = 100.0 + slew + 2.0 * load
+            self.values[(arc, edge, slew, load)] = (base + self.bumps.get((edge, slew, load), 0.0), base, 0.0, 0.0)
+
+
+@pytest.mark.parametrize(
+    "bumps, worst",
+    [
+        ({("rise", 15.0, 1.5): 1.0, ("fall", 30.0, 3.0): 2.0}, ("fall", 30.0, 3.0)),
+        ({("rise", 15.0, 1.5): 2.0, ("fall", 30.0, 3.0): 1.0}, ("rise", 15.0, 1.5)),
+    ],
+)
+def test_refine_reports_worst_midpoint(bumps, worst):
+    store = AnalyticStore(xor_arcs()[:1], bumps)
+
+    slews, loads, between = cell.refine(store, [10.0, 20.0, 40.0], [1.0, 2.0, 4.0])
+
+    assert (slews, loads, between["rounds"]) == ([10.0, 20.0, 40.0], [1.0, 2.0, 4.0], 0)
+    assert (between["input_edge"], between["slew"], between["load"]) == worst
+    assert between["quantity"] == "delay"
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_admittance_capacitance_takes_largest_side_state(tmp_path, swap):
+    femtofarads = {0: 2.0, 1: 3.0}
+    if swap:
+        femtofarads = {0: 3.0, 1: 2.0}
+    context = xor_context(tmp_path)
+
+    def answer(job):
+        value = femtofarads[side_bit(job)] * 1e-15
+        return {f"capacitance_{k}": value for k in range(len(job.params["biases"]))}
+
+    context.answer = answer
+    found = crosscheck.admittance_capacitance(context, xor_arcs(), 2.0)
+
+    assert found == pytest.approx({"A": 3.0, "B": 3.0})

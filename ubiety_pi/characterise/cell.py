@@ -1,0 +1,407 @@
+"""Characterisation of one cell at one corner from our own ngspice runs.
+
+The logic function comes from a DC truth table and must equal the platform Liberty's; arcs and
+side states follow from that table. Delay, slew and internal energy are simulated on the kit's
+index grid, and a row or column is added wherever bilinear interpolation misses a simulated
+midpoint by more than half the arc bound.
+"""
+
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..kit import Conventions, Corner, Kit, KitError, subcircuit_ports, unit_scale
+from ..spice.runner import Job, run_all
+from . import logic
+from .tables import (
+    RAMP_START,
+    allowed_error,
+    interpolate,
+    merge_index,
+    midpoints,
+    stop_time,
+)
+
+# signoff's arc bound (arc_error_pct, arc_error_ps); refinement aims at half of it
+ARC_PERCENT = 5.0
+ARC_PS = 2.0
+REFINE_ROUNDS = 3
+MAX_INDEX_POINTS = 13
+STEPS_PER_WINDOW = 1000
+SUPPLY_PINS = ("VDD", "VSS")
+
+EDGES = ("rise", "fall")
+QUANTITIES = ("delay", "slew")
+
+
+@dataclass
+class Context:
+    cell: str
+    kit: Kit
+    corner: Corner
+    conventions: Conventions
+    root: Path
+    workers: int | None
+    netlist: str
+    ports: list[str]
+    inputs: list[str]
+    outputs: list[str]
+
+    @property
+    def time(self) -> float:
+        return self.conventions.time_scale
+
+    @property
+    def capacitance(self) -> float:
+        return self.conventions.capacitance_scale
+
+    def base_params(self) -> dict:
+        return {
+            "models": str(self.corner.models),
+            "temperature": self.corner.temperature,
+            "netlist": self.netlist,
+            "vdd": self.corner.vdd,
+            "cell": self.cell,
+            "ports": self.ports,
+        }
+
+    def level(self, bit: int) -> float:
+        return self.corner.vdd if bit else 0.0
+
+    def full_ramp(self, slew: float) -> float:
+        return slew * self.conventions.slew_derate / self.conventions.slew_span
+
+    def run(self, jobs: list[Job], title: str):
+        return run_all(jobs, self.root, self.kit.osdi, self.workers, title=f"{self.cell} {self.corner.name} {title}")
+
+
+def open_cell(cell: str, corner_name: str, root: Path, workers: int | None = None, kit: Kit | None = None) -> Context:
+    kit = kit or Kit()
+    corner = kit.corner(corner_name, cell)
+    conventions = kit.conventions(cell, corner_name)
+    if unit_scale(conventions.voltage_unit, "V") != 1.0:
+        raise KitError(f"{cell}: voltage unit {conventions.voltage_unit} is not 1V")
+    netlist = kit.prepare_netlist(cell)
+    ports = subcircuit_ports(netlist, cell)
+    group = kit.cell_group(cell, corner_name)
+    directions = {str(pin.args[0]).strip('"'): str(pin.get("direction")) for pin in group.get_groups("pin")}
+    signal_ports = [p for p in ports if p.upper() not in SUPPLY_PINS]
+    if sorted(signal_ports) != sorted(directions):
+        raise KitError(f"{cell}: netlist ports {signal_ports} differ from Liberty pins {sorted(directions)}")
+    inputs = [p for p in signal_ports if directions[p] == "input"]
+    outputs = [p for p in signal_ports if directions[p] == "output"]
+    return Context(cell, kit, corner, conventions, Path(root), workers, netlist, ports, inputs, outputs)
+
+
+def static_states(context: Context) -> tuple[dict, dict]:
+    """Truth table per output and supply power per input state, from one DC run."""
+    vectors = logic.vectors(context.inputs)
+    states = [{"index": k, **{p: context.level(v[p]) for p in context.inputs}} for k, v in enumerate(vectors)]
+    figures = [f"level_{o}_{k}" for k in range(len(vectors)) for o in range(len(context.outputs))]
+    figures += [f"supply_{k}" for k in range(len(vectors))]
+    params = {**context.base_params(), "inputs": context.inputs, "outputs": context.outputs, "states": states}
+    job = Job("static.sp", params, tuple(figures), label=f"{context.cell}-static", windowed=False)
+    (result,) = context.run([job], "truth table")
+    table = {
+        output: [(v, logic.logic_level(result[f"level_{o}_{k}"], context.corner.vdd)) for k, v in enumerate(vectors)]
+        for o, output in enumerate(context.outputs)
+    }
+    power = {_state_key(v): result[f"supply_{k}"] * context.corner.vdd for k, v in enumerate(vectors)}
+    return table, power
+
+
+def _state_key(vector: dict[str, int]) -> tuple:
+    return tuple(sorted(vector.items()))
+
+
+class TransitionStore:
+    """Simulated delay, slew and supply charge per arc, input edge, input slew and load."""
+
+    def __init__(self, context: Context, arcs: list[logic.Arc]):
+        self.context = context
+        self.arcs = arcs
+        self.values: dict[tuple, tuple[float, float, float, float]] = {}
+        self.kit_tables = context.kit.tables(context.cell, context.corner.name)
+
+    def _estimate(self, arc: logic.Arc, output_edge: str, slew: float, load: float) -> tuple[float, float]:
+        delay_tables = self.kit_tables.get((arc.output, arc.related, f"cell_{output_edge}"))
+        slew_tables = self.kit_tables.get((arc.output, arc.related, f"{output_edge}_transition"))
+        if not delay_tables or not slew_tables:
+            raise KitError(f"{self.context.cell}: the kit has no {output_edge} table for {arc.related} to {arc.output}")
+        delay = max(interpolate(*t, slew, load) for t in delay_tables)
+        transition = max(interpolate(*t, slew, load) for t in slew_tables)
+        return delay, transition
+
+    def job(self, arc: logic.Arc, input_edge: str, slew: float, loads: list[float]) -> Job:
+        context = self.context
+        vdd = context.corner.vdd
+        conventions = context.conventions
+        output_edge = arc.output_edge(input_edge)
+        full = context.full_ramp(slew)
+        points = []
+        for load in loads:
+            delay, transition = self._estimate(arc, output_edge, slew, load)
+            stop = stop_time(full, delay, transition)
+            points.append(
+                {
+                    "label": f"{load:g}",
+                    "load": load * context.capacitance,
+                    "stop": stop * context.time,
+                    "step": stop * context.time / STEPS_PER_WINDOW,
+                }
+            )
+        low, high = conventions.slew_lower_rise / 100 * vdd, conventions.slew_upper_rise / 100 * vdd
+        start, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+        threshold_in = (conventions.input_threshold_rise if input_edge == "rise" else conventions.input_threshold_fall)
+        threshold_out = (
+            conventions.output_threshold_rise if output_edge == "rise" else conventions.output_threshold_fall
+        )
+        params = {
+            **context.base_params(),
+            "related": arc.related,
+            "output": arc.output,
+            "input_edge": input_edge,
+            "output_edge": output_edge,
+            "side_label": arc.side_label,
+            "slew_label": f"{slew:g}",
+            "side": {pin: context.level(bit) for pin, bit in arc.side},
+            "start_level": start,
+            "end_level": end,
+            "ramp_start": RAMP_START * context.time,
+            "ramp_end": (RAMP_START + full) * context.time,
+            "input_threshold": threshold_in / 100 * vdd,
+            "output_threshold": threshold_out / 100 * vdd,
+            "first_level": low if output_edge == "rise" else high,
+            "last_level": high if output_edge == "rise" else low,
+            "points": points,
+        }
+        names = ("delay", "slew", "charge", "window", "start", "end")
+        figures = tuple(f"{name}_{k}" for k in range(len(loads)) for name in names)
+        label = f"{context.cell}-{arc.related}-{arc.output}-{input_edge}"
+        return Job("transition.sp", params, figures, label=label)
+
+    def fill(self, slews: list[float], loads: list[float], title: str) -> None:
+        """Simulate every (slew, load) pair of the two lists not simulated yet, for every arc and edge."""
+        jobs, keys = [], []
+        for arc, input_edge, slew in itertools.product(self.arcs, EDGES, slews):
+            wanted = [load for load in loads if (arc, input_edge, slew, load) not in self.values]
+            if wanted:
+                jobs.append(self.job(arc, input_edge, slew, wanted))
+                keys.append((arc, input_edge, slew, wanted))
+        if not jobs:
+            return
+        results = self.context.run(jobs, title)
+        vdd = self.context.corner.vdd
+        for (arc, input_edge, slew, wanted), figures in zip(keys, results):
+            output_edge = arc.output_edge(input_edge)
+            for k, load in enumerate(wanted):
+                levels = (figures[f"start_{k}"], figures[f"end_{k}"])
+                expected = (0, 1) if output_edge == "rise" else (1, 0)
+                try:
+                    found = tuple(logic.logic_level(v, vdd) for v in levels)
+                except logic.LogicError as error:
+                    found = (error,)
+                if found != expected:
+                    raise logic.LogicError(
+                        f"{self.context.cell} {arc.related}->{arc.output} {arc.side_label} input {input_edge}, "
+                        f"slew {slew:g}, load {load:g}: output goes from {levels[0]:.4g} V to {levels[1]:.4g} V"
+                    )
+                self.values[(arc, input_edge, slew, load)] = (
+                    figures[f"delay_{k}"] / self.context.time,
+                    figures[f"slew_{k}"] / self.context.time,
+                    figures[f"charge_{k}"],
+                    figures[f"window_{k}"],
+                )
+
+    def table(self, arc, input_edge, slews, loads, position: int) -> np.ndarray:
+        return np.array([[self.values[(arc, input_edge, s, c)][position] for c in loads] for s in slews])
+
+
+def refine(store: TransitionStore, slews: list[float], loads: list[float]) -> tuple[list, list, dict]:
+    """Grow the grid until bilinear interpolation meets half the arc bound at every cell midpoint.
+
+    Both the row and the column through a failing midpoint are added, for at most
+    REFINE_ROUNDS rounds and MAX_INDEX_POINTS points per index.
+    """
+    rounds = 0
+    while True:
+        store.fill(slews, loads, f"grid {len(slews)}x{len(loads)}")
+        middle_slews, middle_loads = midpoints(slews), midpoints(loads)
+        store.fill(middle_slews, middle_loads, "midpoints")
+        worst = {"ratio": 0.0}
+        add_slews, add_loads = set(), set()
+        for arc, input_edge in itertools.product(store.arcs, EDGES):
+            for position, quantity in enumerate(QUANTITIES):
+                grid = store.table(arc, input_edge, slews, loads, position)
+                for i, s in enumerate(middle_slews):
+                    for j, c in enumerate(middle_loads):
+                        simulated = store.values[(arc, input_edge, s, c)][position]
+                        estimate = interpolate(slews, loads, grid, s, c)
+                        ratio = abs(estimate - simulated) / allowed_error(simulated, ARC_PERCENT, ARC_PS)
+                        if ratio > worst["ratio"]:
+                            worst = {
+                                "ratio": ratio,
+                                "arc": f"{arc.related}->{arc.output} {arc.side_label}",
+                                "input_edge": input_edge,
+                                "quantity": quantity,
+                                "slew": s,
+                                "load": c,
+                                "simulated": simulated,
+                                "interpolated": estimate,
+                            }
+                        if ratio > 0.5:
+                            add_slews.add(s)
+                            add_loads.add(c)
+        if not add_slews or rounds == REFINE_ROUNDS:
+            worst["rounds"] = rounds
+            return slews, loads, worst
+        grown_slews = merge_index(slews, add_slews)
+        grown_loads = merge_index(loads, add_loads)
+        if len(grown_slews) > MAX_INDEX_POINTS:
+            grown_slews = slews
+        if len(grown_loads) > MAX_INDEX_POINTS:
+            grown_loads = loads
+        if (grown_slews, grown_loads) == (slews, loads):
+            worst["rounds"] = rounds
+            return slews, loads, worst
+        slews, loads = grown_slews, grown_loads
+        rounds += 1
+
+
+def pin_capacitance(context: Context, arcs: list[logic.Arc], slew: float, load: float) -> dict:
+    """Charge over swing of a ramp into each input, rise and fall, the largest over its sensitising side states."""
+    jobs, keys = [], []
+    vdd = context.corner.vdd
+    full = context.full_ramp(slew)
+    kit_tables = context.kit.tables(context.cell, context.corner.name)
+    longest = max(
+        interpolate(*entry, slew, load) for entries in kit_tables.values() for entry in entries
+    )
+    stop = stop_time(full, longest, longest)
+    for pin in context.inputs:
+        sides = sorted({arc.side for arc in arcs if arc.related == pin}) or [()]
+        for side, edge in itertools.product(sides, EDGES):
+            start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+            params = {
+                **context.base_params(),
+                "pin": pin,
+                "input_edge": edge,
+                "side_label": logic.side_label(side),
+                "side": {p: context.level(b) for p, b in side},
+                "outputs": context.outputs,
+                "load": load * context.capacitance,
+                "start_level": start,
+                "end_level": end,
+                "ramp_start": RAMP_START * context.time,
+                "ramp_end": (RAMP_START + full) * context.time,
+                "stop": stop * context.time,
+                "step": stop * context.time / STEPS_PER_WINDOW,
+            }
+            jobs.append(Job("pin_charge.sp", params, ("pin_charge",), label=f"{context.cell}-{pin}-charge-{edge}"))
+            keys.append((pin, edge))
+    results = context.run(jobs, "pin capacitance")
+    capacitance: dict[str, dict[str, float]] = {pin: {} for pin in context.inputs}
+    for (pin, edge), figures in zip(keys, results):
+        sign = 1.0 if edge == "rise" else -1.0
+        value = sign * figures["pin_charge"] / vdd / context.capacitance
+        capacitance[pin][edge] = max(capacitance[pin].get(edge, float("-inf")), value)
+    for pin, values in capacitance.items():
+        if min(values.values()) <= 0:
+            raise KitError(f"{context.cell}: pin {pin} takes no charge ({values})")
+    return capacitance
+
+
+def internal_energy(charge, window, crossing, before, after, load, vdd, output_edge):
+    """Energy drawn from VDD less leakage, and less the load's C VDD^2 when the output rises, in joules.
+
+    Leakage is that of the starting state up to the input crossing and of the final state after it.
+    """
+    energy = vdd * charge - before * crossing - after * (window - crossing)
+    if output_edge == "rise":
+        energy = energy - load * vdd**2
+    return energy
+
+
+def slowest(tables: list[np.ndarray]) -> np.ndarray:
+    """Element-wise largest of several side states' tables."""
+    return np.max(np.stack(tables), axis=0)
+
+
+def characterise(cell: str, corner_name: str, root: Path, workers: int | None = None, kit: Kit | None = None) -> dict:
+    context = open_cell(cell, corner_name, root, workers, kit)
+    kit = context.kit
+    vdd = context.corner.vdd
+    energy_unit = context.capacitance  # Liberty energy is capacitance unit times voltage unit squared
+
+    table, power = static_states(context)
+    functions = kit.function(cell, corner_name)
+    for output in context.outputs:
+        logic.check_function(table[output], functions[output], output)
+    arcs = logic.arcs(table, context.inputs)
+    if not arcs:
+        raise logic.LogicError(f"{cell}: no input moves an output")
+
+    slews, loads = kit.grid(cell, corner_name)
+    store = TransitionStore(context, arcs)
+    slews, loads, between = refine(store, slews, loads)
+    capacitance = pin_capacitance(context, arcs, slews[len(slews) // 2], loads[0])
+
+    power_unit = unit_scale(context.conventions.leakage_power_unit, "W")
+    leakage = [
+        {"when": logic.when(state), "value": watts / power_unit}
+        for state, watts in sorted(power.items(), key=lambda item: [b for _, b in item[0]])
+    ]
+
+    timing = []
+    for output, related in itertools.product(context.outputs, context.inputs):
+        chosen = [arc for arc in arcs if arc.output == output and arc.related == related]
+        if not chosen:
+            continue
+        tables: dict[str, list[np.ndarray]] = {}
+        for arc, input_edge in itertools.product(chosen, EDGES):
+            output_edge = arc.output_edge(input_edge)
+            delay = store.table(arc, input_edge, slews, loads, 0)
+            transition = store.table(arc, input_edge, slews, loads, 1)
+            charge = store.table(arc, input_edge, slews, loads, 2)
+            window = store.table(arc, input_edge, slews, loads, 3)
+            side = dict(arc.side)
+            before = power[_state_key({**side, related: 0 if input_edge == "rise" else 1})]
+            after = power[_state_key({**side, related: 1 if input_edge == "rise" else 0})]
+            crossing = (RAMP_START + np.array([context.full_ramp(s) for s in slews])[:, None] / 2) * context.time
+            load = np.array(loads)[None, :] * context.capacitance
+            energy = internal_energy(charge, window, crossing, before, after, load, vdd, output_edge)
+            tables.setdefault(f"cell_{output_edge}", []).append(delay)
+            tables.setdefault(f"{output_edge}_transition", []).append(transition)
+            tables.setdefault(f"{output_edge}_power", []).append(energy / energy_unit)
+        timing.append(
+            {
+                "output": output,
+                "related": related,
+                "sense": logic.timing_sense([arc.sense for arc in chosen]),
+                "side_states": [arc.side_label for arc in chosen],
+                "tables": {name: slowest(found).tolist() for name, found in sorted(tables.items())},
+            }
+        )
+
+    return {
+        "cell": cell,
+        "corner": corner_name,
+        "vdd": vdd,
+        "temperature": context.corner.temperature,
+        "area": kit.area(cell),
+        "inputs": context.inputs,
+        "outputs": context.outputs,
+        "functions": {output: functions[output] for output in context.outputs},
+        "index_1": slews,
+        "index_2": loads,
+        "capacitance": capacitance,
+        "leakage": leakage,
+        "cell_leakage": float(np.mean([entry["value"] for entry in leakage])),
+        "timing": timing,
+        "between_points": between,
+        "kit_liberty": kit.liberty_path(cell, corner_name).name,
+    }

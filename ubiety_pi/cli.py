@@ -1,0 +1,103 @@
+"""The ubiety-pi command."""
+
+from __future__ import annotations
+
+import argparse
+import json
+import resource
+import shlex
+import sys
+from pathlib import Path
+
+from .kit import CORNERS, Kit
+
+
+def _characterise(arguments) -> int:
+    from .characterise.cell import characterise
+    from .liberty.writer import write_library
+
+    kit = Kit()
+    command = "ubiety-pi " + " ".join(shlex.quote(a) for a in sys.argv[1:])
+    build = Path(arguments.build)
+    started = _core_seconds()
+    missing = sorted(set(arguments.sample) - set(arguments.cells))
+    if missing or (arguments.sample_library and not arguments.sample):
+        raise SystemExit(f"sample cells {missing or 'none'} must be among --cells")
+    for corner in arguments.corners:
+        models = []
+        for cell in arguments.cells:
+            model = characterise(cell, corner, build, arguments.jobs, kit)
+            folder = build / "models" / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / f"{cell}.json").write_text(json.dumps(model, indent=1))
+            between = model["between_points"]
+            print(
+                f"{cell} {corner}: grid {len(model['index_1'])}x{len(model['index_2'])}, "
+                f"worst midpoint {between['ratio']:.2f} of the arc bound after {between['rounds']} added rounds"
+            )
+            models.append(model)
+        conventions = kit.conventions(arguments.cells[0], corner)
+        for cell in arguments.cells[1:]:
+            if kit.conventions(cell, corner) != conventions:
+                raise SystemExit(f"{cell}: its platform Liberty has other units or thresholds than {arguments.cells[0]}")
+        libraries = [(arguments.library, models)]
+        if arguments.sample_library:
+            sample = [model for model in models if model["cell"] in arguments.sample]
+            libraries.append((arguments.sample_library, sample))
+        for prefix, chosen in libraries:
+            path = Path(f"{prefix}_{corner}.lib")
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(write_library(f"{path.stem}", chosen, conventions, command))
+            print(f"wrote {path}")
+    print(f"characterisation core-time: {_core_seconds() - started:.0f} s")
+    return 0
+
+
+def _core_seconds() -> float:
+    """CPU time of this process and of every child it has waited for, ngspice included."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="ubiety-pi")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    characterise = commands.add_parser("characterise", help="characterise cells and write one Liberty per corner")
+    characterise.add_argument("--cells", nargs="+", required=True)
+    characterise.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
+    characterise.add_argument("--library", required=True, help="path prefix; _<corner>.lib is appended")
+    characterise.add_argument("--build", default="build")
+    characterise.add_argument("--sample", nargs="*", default=[], help="cells of the sample library")
+    characterise.add_argument("--sample-library", help="path prefix of a library holding only the sample cells")
+    characterise.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
+    characterise.set_defaults(handler=_characterise)
+
+    pending = commands.add_parser("pending", help="print signoff/pending and refuse any accuracy figure on it")
+    pending.add_argument("arguments", nargs=argparse.REMAINDER)
+    pending.set_defaults(handler=lambda a: _pending(a.arguments))
+
+    report = commands.add_parser("report-liberty", help="write reports/liberty.md from signoff's report.json")
+    report.add_argument("report_json")
+    report.add_argument("output")
+    report.set_defaults(handler=_report_liberty)
+
+    arguments = parser.parse_args(argv)
+    return arguments.handler(arguments)
+
+
+def _pending(arguments: list[str]) -> int:
+    from .correlate import pending
+
+    return pending.main(arguments)
+
+
+def _report_liberty(arguments) -> int:
+    from .correlate import liberty_report
+
+    return liberty_report.main(Path(arguments.report_json), Path(arguments.output))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,174 @@
+"""reports/liberty.md from the report.json and reference tables of a signoff run.
+
+Per cell and corner it gives the median error against the kit's tables and the worst delay or
+slew error that signoff's arcs check measured on and between grid points. Any missing section,
+item or field stops the report.
+"""
+
+from __future__ import annotations
+
+import csv
+import json
+import re
+import statistics
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ARC_ITEM = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<quantity>delay|slew)/(?P<arc>[^/]+)/(?P<edge>rise|fall)(?P<between>/between)?$")
+ARC_PERCENT = 5.0
+ARC_PS = 2.0
+
+
+class ReportError(Exception):
+    pass
+
+
+@dataclass
+class ArcError:
+    item: str
+    table_ps: float
+    ngspice_ps: float
+
+    @property
+    def error_ps(self) -> float:
+        return self.table_ps - self.ngspice_ps
+
+    @property
+    def error_pct(self) -> float:
+        return 100.0 * self.error_ps / self.ngspice_ps
+
+    @property
+    def share_of_bound(self) -> float:
+        """Error as a share of signoff's bound, 5 % or 2 ps, whichever is looser."""
+        return abs(self.error_ps) / max(abs(self.ngspice_ps) * ARC_PERCENT / 100.0, ARC_PS)
+
+
+def _load(path: Path) -> dict:
+    if not path.exists():
+        raise ReportError(f"{path} is missing")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path} is not JSON ({error})") from error
+    for section in ("verdict", "figures", "checks"):
+        if section not in report:
+            raise ReportError(f"{path} has no {section}")
+    for check in ("arcs", "reference"):
+        if check not in report["checks"] or "items" not in report["checks"][check]:
+            raise ReportError(f"{path} has no {check} items")
+    return report
+
+
+def arc_errors(report: dict) -> dict[tuple[str, str, bool], list[ArcError]]:
+    """Delay and slew items of the arcs check by (cell, corner, between points)."""
+    found: dict[tuple[str, str, bool], list[ArcError]] = {}
+    for item in report["checks"]["arcs"]["items"]:
+        match = ARC_ITEM.match(item.get("name", ""))
+        if not match:
+            continue
+        if "table_ps" not in item or not item.get("ngspice_ps"):
+            raise ReportError(f"arcs item {item['name']} has no table_ps or ngspice_ps")
+        simulated = item["ngspice_ps"]
+        simulated = simulated if isinstance(simulated, list) else [simulated]
+        worst = max(simulated, key=lambda value: abs(float(item["table_ps"]) - float(value)))
+        key = (match["cell"], match["corner"], bool(match["between"]))
+        found.setdefault(key, []).append(ArcError(item["name"], float(item["table_ps"]), float(worst)))
+    if not found:
+        raise ReportError("the arcs check has no delay or slew item")
+    return found
+
+
+def kit_medians(folder: Path, corners: list[str]) -> dict[tuple[str, str], tuple[float, int]]:
+    """Median of |own - kit| / kit in percent, per cell and corner, from signoff's reference tables."""
+    medians = {}
+    for corner in corners:
+        path = folder / "models" / f"reference.{corner}.csv"
+        if not path.exists():
+            raise ReportError(f"{path} is missing")
+        errors: dict[str, list[float]] = {}
+        with path.open() as handle:
+            rows = list(csv.DictReader(handle))
+        if not rows or not {"cell", "own_ps", "kit_ps"} <= set(rows[0]):
+            raise ReportError(f"{path} has no cell, own_ps and kit_ps columns")
+        for row in rows:
+            try:
+                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+            except ValueError as error:
+                raise ReportError(f"{path}: unreadable row {row}") from error
+            errors.setdefault(row["cell"], []).append(100.0 * abs(own - kit) / abs(kit))
+        for cell, values in errors.items():
+            medians[(cell, corner)] = (statistics.median(values), len(values))
+        medians[("*", corner)] = (statistics.median([v for vs in errors.values() for v in vs]), len(rows))
+    return medians
+
+
+def _commit(root: Path) -> str:
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise ReportError("the commit cannot be read with git")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True, text=True)
+    return done.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def _worst(errors: list[ArcError]) -> str:
+    worst = max(errors, key=lambda e: e.share_of_bound)
+    return f"{worst.error_pct:+.2f} % ({worst.error_ps:+.2f} ps)"
+
+
+def render(report_path: Path, commit: str) -> str:
+    report = _load(report_path)
+    errors = arc_errors(report)
+    corners = sorted({corner for _, corner, _ in errors}, key=["tt", "ss", "ff"].index)
+    medians = kit_medians(report_path.parent, corners)
+    for corner in corners:
+        name = f"kit_median_error_{corner}_plain_pct"
+        if name not in report["figures"]:
+            raise ReportError(f"{report_path} has no figure {name}")
+        ours = medians[("*", corner)][0]
+        if abs(ours - report["figures"][name]) > 1e-6 * max(1.0, ours):
+            raise ReportError(f"the median of reference.{corner}.csv is {ours}, signoff's {name} is {report['figures'][name]}")
+
+    lines = [
+        "# Liberty against ngspice and the kit",
+        "",
+        f"Made by `signoff run signoff/ubiety.toml` and `make report` at commit {commit}, "
+        f"signoff {report.get('version', 'unknown')}, verdict {report['verdict']}.",
+        "",
+        "The kit median is the median relative error of our delay and slew tables against the kit's "
+        "at the kit's grid points. The arc errors are signoff's own ngspice runs against our tables, at "
+        "the grid point and the point between grid points that signoff chose for each arc and edge; each "
+        "is the item with the largest share of the bound of 5 % or 2 ps.",
+        "",
+        "| corner | kit median error, all cells | entries |",
+        "|---|---|---|",
+    ]
+    for corner in corners:
+        value, count = medians[("*", corner)]
+        lines.append(f"| {corner} | {value:.2f} % | {count} |")
+    lines += [
+        "",
+        "| cell | corner | kit median error | worst on grid | worst between points |",
+        "|---|---|---|---|---|",
+    ]
+    cells = sorted({cell for cell, _, _ in errors})
+    for cell in cells:
+        for corner in corners:
+            if (cell, corner, False) not in errors or (cell, corner, True) not in errors:
+                raise ReportError(f"{cell} at {corner} lacks on-grid or between-point arc items")
+            if (cell, corner) not in medians:
+                raise ReportError(f"{cell} at {corner} has no reference entries")
+            median = medians[(cell, corner)][0]
+            lines.append(
+                f"| {cell} | {corner} | {median:.2f} % | {_worst(errors[(cell, corner, False)])} "
+                f"| {_worst(errors[(cell, corner, True)])} |"
+            )
+    return "\n".join(lines) + "\n"
+
+
+def main(report_path: Path, output: Path) -> int:
+    text = render(report_path, _commit(Path.cwd()))
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+    print(f"wrote {output}")
+    return 0

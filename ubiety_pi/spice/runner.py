@@ -1,0 +1,178 @@
+"""The ngspice runner: one job is one deck text and the figures it must print.
+
+Every job runs in a folder of its own with a .spiceinit that loads the OSDI model and
+keeps ngspice on one thread. Both output streams are read on every run, because ngspice 45
+exits 0 when a .meas inside a .control block fails. Results are cached by deck text.
+"""
+
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import re
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = Path(__file__).parent / "templates"
+RUN_LIMIT_SECONDS = 1800
+
+_environment = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+    trim_blocks=True,
+    lstrip_blocks=True,
+)
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+_ERROR = re.compile(
+    r"error|fatal|failed|aborted|iteration limit|out of interval|not available|timestep too small|singular matrix|no such",
+    re.IGNORECASE,
+)
+_STEPPING = re.compile(r"^Warning: (Dynamic gmin|True gmin|source) stepping failed$")
+_RECOVERED = "Transient op finished successfully"
+
+
+class SimulationError(Exception):
+    def __init__(self, message: str, deck: Path | None = None):
+        self.deck = deck
+        super().__init__(f"{message} (deck {deck})" if deck else message)
+
+
+@dataclass(frozen=True)
+class Job:
+    """A deck template, its parameters and the figures it must print.
+
+    A template that takes `window_scale` has a stop time, and a run that misses a figure
+    is tried once more with twice the window before it fails.
+    """
+
+    template: str
+    params: dict = field(hash=False)
+    figures: tuple[str, ...]
+    label: str = "job"
+    windowed: bool = True
+
+    def deck(self, window_scale: float = 1.0) -> str:
+        values = dict(self.params)
+        if self.windowed:
+            values["window_scale"] = window_scale
+        return _environment.get_template(self.template).render(**values)
+
+
+def spiceinit(osdi: Path) -> str:
+    return f"osdi {osdi}\nset num_threads=1\n"
+
+
+def parse_figures(text: str) -> dict[str, float]:
+    figures = {}
+    for line in text.splitlines():
+        match = _FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def error_lines(text: str) -> list[str]:
+    """Lines that void a run.
+
+    When gmin and source stepping fail, ngspice falls back to a transient operating point; the
+    three stepping warnings are dropped for each such fallback that finished, and kept otherwise.
+    """
+    lines = [line.strip() for line in text.splitlines()]
+    recovered = sum(1 for line in lines if line.endswith(_RECOVERED))
+    found = []
+    for line in lines:
+        if _STEPPING.match(line) and recovered:
+            if line.startswith("Warning: source"):
+                recovered -= 1
+            continue
+        if _ERROR.search(line):
+            found.append(line)
+    return found
+
+
+def _execute(deck: str, folder: Path, osdi: Path, figures: tuple[str, ...]) -> dict[str, float]:
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / "deck.sp"
+    deck_path.write_text(deck)
+    (folder / ".spiceinit").write_text(spiceinit(osdi))
+    try:
+        done = subprocess.run(
+            ["ngspice", "-b", "deck.sp"],
+            cwd=folder,
+            capture_output=True,
+            text=True,
+            timeout=RUN_LIMIT_SECONDS,
+            env={**os.environ, "OMP_NUM_THREADS": "1"},
+        )
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not on PATH", deck_path) from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"ngspice ran past {RUN_LIMIT_SECONDS} s", deck_path) from error
+    (folder / "ngspice.log").write_text(done.stdout + "\n--- stderr ---\n" + done.stderr)
+    problems = error_lines(done.stdout) + error_lines(done.stderr)
+    if done.returncode != 0:
+        problems.insert(0, f"exit status {done.returncode}")
+    found = parse_figures(done.stdout)
+    missing = [name for name in figures if name.lower() not in found]
+    if missing:
+        problems.append("missing figures " + ", ".join(missing))
+    if problems:
+        raise SimulationError("; ".join(problems[:6]), deck_path)
+    return {name: found[name.lower()] for name in figures}
+
+
+def run(job: Job, root: Path, osdi: Path) -> dict[str, float]:
+    """Run one job under root (build/), from the cache when its deck was run before."""
+    root = Path(root)
+    deck = job.deck()
+    key = hashlib.sha256((deck + spiceinit(osdi)).encode()).hexdigest()[:24]
+    cached = root / "cache" / f"{key}.json"
+    if cached.exists():
+        stored = json.loads(cached.read_text())
+        if all(name in stored for name in job.figures):
+            return {name: stored[name] for name in job.figures}
+    folder = root / "runs" / f"{job.label}-{key[:12]}"
+    try:
+        figures = _execute(deck, folder, osdi, job.figures)
+    except SimulationError:
+        if not job.windowed:
+            raise
+        figures = _execute(job.deck(window_scale=2.0), folder.with_name(folder.name + "-x2"), osdi, job.figures)
+    cached.parent.mkdir(parents=True, exist_ok=True)
+    partial = cached.with_name(f"{cached.name}.{os.getpid()}")
+    partial.write_text(json.dumps(figures))
+    os.replace(partial, cached)
+    return figures
+
+
+def _run_packed(arguments):
+    job, root, osdi = arguments
+    try:
+        return run(job, root, osdi)
+    except SimulationError as error:
+        return error
+
+
+def run_all(jobs: list[Job], root: Path, osdi: Path, workers: int | None = None, title: str = "ngspice"):
+    """Run jobs on a process pool with one worker per core; raise after all have ended if any failed."""
+    from tqdm import tqdm
+
+    workers = workers or len(os.sched_getaffinity(0))
+    packed = [(job, Path(root), Path(osdi)) for job in jobs]
+    if workers == 1 or len(jobs) == 1:
+        results = [_run_packed(item) for item in tqdm(packed, desc=title, leave=False)]
+    else:
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            results = list(tqdm(pool.map(_run_packed, packed), total=len(packed), desc=title, leave=False))
+    failures = [result for result in results if isinstance(result, SimulationError)]
+    if failures:
+        more = f" and {len(failures) - 1} more" if len(failures) > 1 else ""
+        raise SimulationError(f"{failures[0]}{more}")
+    return results

@@ -1,0 +1,18 @@
+* {{ model }} L={{ length }} nfin={{ fins }} held off, gate at source, drain {{ drain_level }} V, source {{ source_level }} V
+.include "{{ models }}"
+.temp {{ temperature }}
+vdrain drain 0 {{ drain_level }}
+vgate gate 0 {{ source_level }}
+vsource source 0 {{ source_level }}
+vbulk bulk 0 {{ source_level }}
+Noff drain gate source bulk {{ model }} L={{ length }} nfin={{ fins }}
+
+.control
+op
+let drain_current = -i(vdrain)
+let gate_current = -i(vgate)
+let source_current = -i(vsource)
+let bulk_current = -i(vbulk)
+print drain_current gate_current source_current bulk_current
+.endc
+.end

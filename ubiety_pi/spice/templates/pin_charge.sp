@@ -1,0 +1,18 @@
+* {{ cell }} charge into {{ pin }}, input {{ input_edge }}, {{ side_label }}
+{% include "header.sp" %}
+{% for name, level in side.items() %}
+v{{ name }} {{ name }} 0 {{ level }}
+{% endfor %}
+vin {{ pin }} 0 pwl(0 {{ start_level }} {{ ramp_start }} {{ start_level }} {{ ramp_end }} {{ end_level }})
+xdut {{ ports | join(" ") }} {{ cell }}
+{% for name in outputs %}
+cload_{{ name }} {{ name }} 0 {{ load }}
+{% endfor %}
+
+.control
+tran {{ step }} {{ stop * window_scale }}
+meas tran qpin integ i(vin) from=0 to={{ stop * window_scale }}
+let pin_charge = -qpin
+print pin_charge
+.endc
+.end
