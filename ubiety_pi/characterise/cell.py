@@ -272,6 +272,18 @@ def refine(store: TransitionStore, slews: list[float], loads: list[float]) -> tu
         rounds += 1
 
 
+def pin_params(context: Context, pin: str, side, load: float) -> dict:
+    """Deck parameters of a run that drives one input with its side inputs held and every output loaded."""
+    return {
+        **context.base_params(),
+        "pin": pin,
+        "side_label": logic.side_label(side),
+        "side": {name: context.level(bit) for name, bit in side},
+        "outputs": context.outputs,
+        "load": load * context.capacitance,
+    }
+
+
 def pin_capacitance(context: Context, arcs: list[logic.Arc], slew: float, load: float) -> dict:
     """Charge over swing of a ramp into each input, rise and fall, the largest over its sensitising side states."""
     jobs, keys = [], []
@@ -287,13 +299,8 @@ def pin_capacitance(context: Context, arcs: list[logic.Arc], slew: float, load: 
         for side, edge in itertools.product(sides, EDGES):
             start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
             params = {
-                **context.base_params(),
-                "pin": pin,
+                **pin_params(context, pin, side, load),
                 "input_edge": edge,
-                "side_label": logic.side_label(side),
-                "side": {p: context.level(b) for p, b in side},
-                "outputs": context.outputs,
-                "load": load * context.capacitance,
                 "start_level": start,
                 "end_level": end,
                 "ramp_start": RAMP_START * context.time,

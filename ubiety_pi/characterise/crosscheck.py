@@ -15,7 +15,7 @@ import numpy as np
 from ..kit import KitError
 from ..spice.runner import Job
 from . import logic
-from .cell import Context, TransitionStore, _state_key, internal_energy
+from .cell import Context, TransitionStore, _state_key, internal_energy, pin_params
 from .tables import RAMP_START
 
 # The output must follow the DC transfer at this frequency, so it sits far below the output pole
@@ -69,12 +69,7 @@ def admittance_capacitance(
     for pin in context.inputs:
         for side in sorted({arc.side for arc in arcs if arc.related == pin}) or [()]:
             params = {
-                **context.base_params(),
-                "pin": pin,
-                "side_label": logic.side_label(side),
-                "side": {p: context.level(b) for p, b in side},
-                "outputs": context.outputs,
-                "load": load * context.capacitance,
+                **pin_params(context, pin, side, load),
                 "biases": biases,
                 "frequency": frequency,
             }

@@ -18,6 +18,7 @@ from pathlib import Path
 ARC_ITEM = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<quantity>delay|slew)/(?P<arc>[^/]+)/(?P<edge>rise|fall)(?P<between>/between)?$")
 ARC_PERCENT = 5.0
 ARC_PS = 2.0
+CORNER_ORDER = {"tt": 0, "ss": 1, "ff": 2}
 
 
 class ReportError(Exception):
@@ -92,14 +93,22 @@ def kit_medians(folder: Path, corners: list[str]) -> dict[tuple[str, str], tuple
         if not rows or not {"cell", "own_ps", "kit_ps"} <= set(rows[0]):
             raise ReportError(f"{path} has no cell, own_ps and kit_ps columns")
         for row in rows:
+            # setup and hold rows are not part of the delay and slew median
+            if str(row.get("table", "")).endswith("_constraint"):
+                continue
             try:
                 own, kit = float(row["own_ps"]), float(row["kit_ps"])
-            except ValueError as error:
+            except (TypeError, ValueError) as error:
                 raise ReportError(f"{path}: unreadable row {row}") from error
+            if kit == 0:
+                raise ReportError(f"{path}: kit value 0 in row {row}, no relative error")
             errors.setdefault(row["cell"], []).append(100.0 * abs(own - kit) / abs(kit))
         for cell, values in errors.items():
             medians[(cell, corner)] = (statistics.median(values), len(values))
-        medians[("*", corner)] = (statistics.median([v for vs in errors.values() for v in vs]), len(rows))
+        if not errors:
+            raise ReportError(f"{path} has no delay or slew rows")
+        every = [v for values in errors.values() for v in values]
+        medians[("*", corner)] = (statistics.median(every), len(every))
     return medians
 
 
@@ -119,7 +128,7 @@ def _worst(errors: list[ArcError]) -> str:
 def render(report_path: Path, commit: str) -> str:
     report = _load(report_path)
     errors = arc_errors(report)
-    corners = sorted({corner for _, corner, _ in errors}, key=["tt", "ss", "ff"].index)
+    corners = sorted({corner for _, corner, _ in errors}, key=lambda c: (CORNER_ORDER.get(c, len(CORNER_ORDER)), c))
     medians = kit_medians(report_path.parent, corners)
     for corner in corners:
         name = f"kit_median_error_{corner}_plain_pct"

@@ -166,11 +166,13 @@ def run_all(jobs: list[Job], root: Path, osdi: Path, workers: int | None = None,
 
     workers = workers or len(os.sched_getaffinity(0))
     packed = [(job, Path(root), Path(osdi)) for job in jobs]
+
+    # bars only on a terminal, so that CI logs keep one line per cell
     if workers == 1 or len(jobs) == 1:
-        results = [_run_packed(item) for item in tqdm(packed, desc=title, leave=False)]
+        results = [_run_packed(item) for item in tqdm(packed, desc=title, leave=False, disable=None)]
     else:
         with ProcessPoolExecutor(max_workers=workers) as pool:
-            results = list(tqdm(pool.map(_run_packed, packed), total=len(packed), desc=title, leave=False))
+            results = list(tqdm(pool.map(_run_packed, packed), total=len(packed), desc=title, leave=False, disable=None))
     failures = [result for result in results if isinstance(result, SimulationError)]
     if failures:
         more = f" and {len(failures) - 1} more" if len(failures) > 1 else ""
