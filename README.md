@@ -50,8 +50,9 @@ means that everything that failed stands on the pending list.
 The committed library in `liberty/` is the full build of `make run`. CI cannot afford the full
 build, so it rebuilds a fixed sample, INVx8_ASAP7_75t_SL at every corner, and `[[rebuilt]]` in
 `signoff/ubiety.toml` compares it with `liberty/sample/`, which `make run` writes from the same
-runs as the full library. The sample is a library of its own because `[[rebuilt]]` compares whole
-files.
+runs as the full library. The sample is a library of its own because `[[rebuilt]]` pairs committed
+and built files by name and compares them whole, so a one-cell build cannot stand against the
+two-cell library.
 
 ## Open items
 
