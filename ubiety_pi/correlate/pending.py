@@ -193,7 +193,7 @@ def review_row(row: Row, configuration: Configuration | None) -> list[str]:
     tool = " It is refused as a tool: row too." if row.reason.startswith("tool:") else ""
     return [
         f"{where} covers {figures[0]}, and signoff would report its miss as OPEN."
-        f" Leave the failing cell, arc, corner or case out of the published set and list that instead.{tool}"
+        f" Leave the failing cell, arc or corner out of the library and list that instead.{tool}"
     ]
 
 
