@@ -136,39 +136,34 @@ def test_missing_reference_csv(tmp_path):
         render(path, "abc1234")
 
 
-def test_garbled_number_in_reference_csv(tmp_path):
+def edited_table(tmp_path: Path, corner: str, change) -> Path:
     path = copied(tmp_path)
-    table = path.parent / "models" / "reference.ss.csv"
-    table.write_text(table.read_text().replace(",110,100", ",11O,100"))
+    table = path.parent / "models" / f"reference.{corner}.csv"
+    table.write_text(change(table.read_text()))
+    return path
 
-    with pytest.raises(ReportError, match="unreadable row"):
+
+@pytest.mark.parametrize(
+    "corner, change, message",
+    [
+        ("ss", lambda text: text.replace(",110,100", ",11O,100"), "unreadable row"),
+        ("tt", lambda text: text.replace(",97,100", ",97,0"), "kit value 0"),
+        ("tt", lambda text: text + "BUFx4_ASAP7_75t_L,A-Y\n", "unreadable row"),
+    ],
+    ids=["garbled number", "zero kit value", "short row"],
+)
+def test_bad_reference_row_stops(tmp_path, corner, change, message):
+    path = edited_table(tmp_path, corner, change)
+
+    with pytest.raises(ReportError, match=message):
         render(path, "abc1234")
 
 
 def test_constraint_rows_stay_out_of_median(tmp_path):
-    path = copied(tmp_path)
-    table = path.parent / "models" / "reference.tt.csv"
-    table.write_text(table.read_text() + "DFFHQNx1_ASAP7_75t_R,CLK-D,setup_rising,rise_constraint,0 0,190,100\n")
+    setup = "DFFHQNx1_ASAP7_75t_R,CLK-D,setup_rising,rise_constraint,0 0,190,100\n"
+    path = edited_table(tmp_path, "tt", lambda text: text + setup)
 
     assert kit_medians(path.parent, ["tt"])[("*", "tt")] == (3.0, 5)
-
-
-def test_zero_kit_value_stops(tmp_path):
-    path = copied(tmp_path)
-    table = path.parent / "models" / "reference.tt.csv"
-    table.write_text(table.read_text().replace(",97,100", ",97,0"))
-
-    with pytest.raises(ReportError, match="kit value 0"):
-        render(path, "abc1234")
-
-
-def test_short_row_stops(tmp_path):
-    path = copied(tmp_path)
-    table = path.parent / "models" / "reference.tt.csv"
-    table.write_text(table.read_text() + "BUFx4_ASAP7_75t_L,A-Y\n")
-
-    with pytest.raises(ReportError, match="unreadable row"):
-        render(path, "abc1234")
 
 
 @pytest.mark.parametrize(
