@@ -59,4 +59,5 @@ two-cell library.
 `signoff/pending` lists every cell, corner, part and fault of the specification that is not built
 yet, and every measured miss by name with its error. No accuracy figure may stand on it, and
 `ubiety-pi pending` fails CI if one does. The review findings and the test that covers each are in
-`doc/design_review.rst`. Measured errors are in `reports/liberty.md`.
+`doc/design_review.rst`. Measured errors are in `reports/liberty.md`, which `make report` writes
+from the last `signoff run`.
