@@ -18,6 +18,8 @@ from ..kit import Conventions, Corner, Kit, KitError, subcircuit_ports, unit_sca
 from ..spice.runner import Job, run_all
 from . import logic
 from .tables import (
+    ARC_PERCENT,
+    ARC_PS,
     RAMP_START,
     allowed_error,
     interpolate,
@@ -26,9 +28,6 @@ from .tables import (
     stop_time,
 )
 
-# signoff's arc bound (arc_error_pct, arc_error_ps); refinement aims at half of it
-ARC_PERCENT = 5.0
-ARC_PS = 2.0
 REFINE_ROUNDS = 3
 MAX_INDEX_POINTS = 13
 STEPS_PER_WINDOW = 1000

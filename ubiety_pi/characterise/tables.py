@@ -10,6 +10,11 @@ RAMP_START = 10.0  # Liberty time units before the input ramp begins
 WINDOW_MULTIPLE = 3.0
 WINDOW_MARGIN = 20.0
 
+# signoff's arc bound (arc_error_pct, arc_error_ps)
+ARC_PERCENT = 5.0
+ARC_PS = 2.0
+INDEX_DIGITS = 9
+
 
 def _bracket(index: np.ndarray, x: float) -> tuple[int, float]:
     """Lower index of the interval used for x and its fraction; outside the index the end interval extrapolates."""
@@ -41,7 +46,8 @@ def interpolate(index_1, index_2, values, x: float, y: float) -> float:
 
 
 def midpoints(index) -> list[float]:
-    return [0.5 * (a + b) for a, b in zip(index[:-1], index[1:])]
+    # rounded as merge_index rounds, so that a midpoint added to the grid keeps its simulated value
+    return [round(0.5 * (a + b), INDEX_DIGITS) for a, b in zip(index[:-1], index[1:])]
 
 
 def allowed_error(reference: float, percent: float, absolute: float) -> float:
@@ -55,4 +61,4 @@ def stop_time(full_ramp: float, delay: float, slew: float) -> float:
 
 
 def merge_index(index: list[float], added) -> list[float]:
-    return sorted(set(round(v, 9) for v in list(index) + list(added)))
+    return sorted(set(round(v, INDEX_DIGITS) for v in list(index) + list(added)))

@@ -15,9 +15,9 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..characterise.tables import ARC_PERCENT, ARC_PS, allowed_error
+
 ARC_ITEM = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<quantity>delay|slew)/(?P<arc>[^/]+)/(?P<edge>rise|fall)(?P<between>/between)?$")
-ARC_PERCENT = 5.0
-ARC_PS = 2.0
 CORNER_ORDER = {"tt": 0, "ss": 1, "ff": 2}
 
 
@@ -42,7 +42,7 @@ class ArcError:
     @property
     def share_of_bound(self) -> float:
         """Error as a share of signoff's bound, 5 % or 2 ps, whichever is looser."""
-        return abs(self.error_ps) / max(abs(self.ngspice_ps) * ARC_PERCENT / 100.0, ARC_PS)
+        return abs(self.error_ps) / allowed_error(self.ngspice_ps, ARC_PERCENT, ARC_PS)
 
 
 def _load(path: Path) -> dict:
