@@ -4,8 +4,8 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 CORNERS := tt ss ff
-CELLS := INVx8_ASAP7_75t_SL BUFx4_ASAP7_75t_L
-SAMPLE := INVx8_ASAP7_75t_SL
+CELLS := INVx8_ASAP7_75t_SL BUFx4_ASAP7_75t_L AOI22xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_L MAJx2_ASAP7_75t_SL FAx1_ASAP7_75t_R
+SAMPLE := INVx8_ASAP7_75t_SL XOR2xp5_ASAP7_75t_L
 
 .PHONY: run test report report-lines
 
@@ -23,6 +23,8 @@ test: $(VENV)/installed
 	@echo "=== stage pytest"; time $(BIN)/pytest -q
 	@echo "=== stage sample rebuild"; \
 		time $(BIN)/ubiety-pi characterise --cells $(SAMPLE) --corners $(CORNERS) --library build/lib/ubiety_sample
+	@echo "=== stage mapping"; time $(BIN)/ubiety-pi map --designs tests/cases/mapping/designs.list \
+		--liberty $(foreach corner,$(CORNERS),liberty/ubiety_$(corner).lib)
 	@echo "=== stage signoff"; time signoff run signoff/ubiety.toml
 	@echo "=== stage pending"; time $(BIN)/ubiety-pi pending signoff/pending signoff/ubiety.toml
 

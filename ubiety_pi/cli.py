@@ -82,6 +82,12 @@ def main(argv: list[str] | None = None) -> int:
     lines.add_argument("--cases", default="tests/cases/buses/cases.list", help="committed case list giving the order")
     lines.set_defaults(handler=_report_lines)
 
+    mapping = commands.add_parser("map", help="map designs onto each library with Yosys and prove them equal to the RTL")
+    mapping.add_argument("--designs", required=True, help="list of Verilog files and top modules")
+    mapping.add_argument("--liberty", nargs="+", required=True)
+    mapping.add_argument("--build", default="build/mapping")
+    mapping.set_defaults(handler=_map)
+
     arguments = parser.parse_args(argv)
     return arguments.handler(arguments)
 
@@ -96,6 +102,18 @@ def _report_liberty(arguments) -> int:
     from .correlate import liberty_report
 
     return liberty_report.main(Path(arguments.report_json), Path(arguments.output))
+
+
+def _map(arguments) -> int:
+    from .mapping.yosys import MappingError, map_all
+
+    try:
+        lines = map_all(Path(arguments.designs), [Path(p) for p in arguments.liberty], Path(arguments.build))
+    except MappingError as error:
+        print(f"ubiety-pi map: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
 
 
 def _report_lines(arguments) -> int:

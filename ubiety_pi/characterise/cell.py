@@ -337,6 +337,50 @@ def slowest(tables: list[np.ndarray]) -> np.ndarray:
     return np.max(np.stack(tables), axis=0)
 
 
+def timing_arcs(arcs: list[logic.Arc], outputs: list[str], inputs: list[str], arc_tables) -> list[dict]:
+    """Timing groups per output and related pin, with tables from arc_tables(arc, input_edge).
+
+    The unconditional group takes the slowest side state at each grid point. A non-unate pair
+    also gets one group per sensitising side state, with that state as its `when` and `sdf_cond`.
+    """
+    timing = []
+    for output, related in itertools.product(outputs, inputs):
+        chosen = [arc for arc in arcs if arc.output == output and arc.related == related]
+        if not chosen:
+            continue
+        per_arc = {arc: {} for arc in chosen}
+        for arc, input_edge in itertools.product(chosen, EDGES):
+            per_arc[arc].update(arc_tables(arc, input_edge))
+        kinds = sorted({kind for tables in per_arc.values() for kind in tables})
+        sense = logic.timing_sense([arc.sense for arc in chosen])
+        timing.append(
+            {
+                "output": output,
+                "related": related,
+                "sense": sense,
+                "side_states": [arc.side_label for arc in chosen],
+                "tables": {
+                    kind: slowest([t[kind] for t in per_arc.values() if kind in t]).tolist() for kind in kinds
+                },
+            }
+        )
+        if sense != "non_unate":
+            continue
+        for arc in chosen:
+            timing.append(
+                {
+                    "output": output,
+                    "related": related,
+                    "sense": arc.sense,
+                    "when": arc.when,
+                    "sdf_cond": logic.sdf_condition(arc.side),
+                    "side_states": [arc.side_label],
+                    "tables": {kind: np.asarray(table).tolist() for kind, table in sorted(per_arc[arc].items())},
+                }
+            )
+    return timing
+
+
 def characterise(cell: str, corner_name: str, root: Path, workers: int | None = None, kit: Kit | None = None) -> dict:
     context = open_cell(cell, corner_name, root, workers, kit)
     kit = context.kit
@@ -362,36 +406,23 @@ def characterise(cell: str, corner_name: str, root: Path, workers: int | None = 
         for state, watts in sorted(power.items(), key=lambda item: [b for _, b in item[0]])
     ]
 
-    timing = []
-    for output, related in itertools.product(context.outputs, context.inputs):
-        chosen = [arc for arc in arcs if arc.output == output and arc.related == related]
-        if not chosen:
-            continue
-        tables: dict[str, list[np.ndarray]] = {}
-        for arc, input_edge in itertools.product(chosen, EDGES):
-            output_edge = arc.output_edge(input_edge)
-            delay = store.table(arc, input_edge, slews, loads, 0)
-            transition = store.table(arc, input_edge, slews, loads, 1)
-            charge = store.table(arc, input_edge, slews, loads, 2)
-            window = store.table(arc, input_edge, slews, loads, 3)
-            side = dict(arc.side)
-            before = power[_state_key({**side, related: 0 if input_edge == "rise" else 1})]
-            after = power[_state_key({**side, related: 1 if input_edge == "rise" else 0})]
-            crossing = (RAMP_START + np.array([context.full_ramp(s) for s in slews])[:, None] / 2) * context.time
-            load = np.array(loads)[None, :] * context.capacitance
-            energy = internal_energy(charge, window, crossing, before, after, load, vdd, output_edge)
-            tables.setdefault(f"cell_{output_edge}", []).append(delay)
-            tables.setdefault(f"{output_edge}_transition", []).append(transition)
-            tables.setdefault(f"{output_edge}_power", []).append(energy / energy_unit)
-        timing.append(
-            {
-                "output": output,
-                "related": related,
-                "sense": logic.timing_sense([arc.sense for arc in chosen]),
-                "side_states": [arc.side_label for arc in chosen],
-                "tables": {name: slowest(found).tolist() for name, found in sorted(tables.items())},
-            }
-        )
+    def arc_tables(arc: logic.Arc, input_edge: str) -> dict[str, np.ndarray]:
+        output_edge = arc.output_edge(input_edge)
+        side = dict(arc.side)
+        before = power[_state_key({**side, arc.related: 0 if input_edge == "rise" else 1})]
+        after = power[_state_key({**side, arc.related: 1 if input_edge == "rise" else 0})]
+        crossing = (RAMP_START + np.array([context.full_ramp(s) for s in slews])[:, None] / 2) * context.time
+        load = np.array(loads)[None, :] * context.capacitance
+        charge = store.table(arc, input_edge, slews, loads, 2)
+        window = store.table(arc, input_edge, slews, loads, 3)
+        energy = internal_energy(charge, window, crossing, before, after, load, vdd, output_edge)
+        return {
+            f"cell_{output_edge}": store.table(arc, input_edge, slews, loads, 0),
+            f"{output_edge}_transition": store.table(arc, input_edge, slews, loads, 1),
+            f"{output_edge}_power": energy / energy_unit,
+        }
+
+    timing = timing_arcs(arcs, context.outputs, context.inputs, arc_tables)
 
     return {
         "cell": cell,

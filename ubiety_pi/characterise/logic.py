@@ -159,6 +159,11 @@ def when(vector) -> str:
     return " & ".join(pin if level else f"!{pin}" for pin, level in pairs)
 
 
+def sdf_condition(side) -> str:
+    """SDF COND expression for side-pin levels given as (pin, level) pairs."""
+    return " && ".join(f"{pin} == 1'b{level}" for pin, level in side)
+
+
 def other(edge: str) -> str:
     return "fall" if edge == "rise" else "rise"
 

@@ -157,9 +157,13 @@ def _cell(cell: dict) -> list[str]:
                 f"        timing_sense : {timing['sense']};",
                 "        timing_type : combinational;",
             ]
+            if timing.get("when"):
+                out += [f'        when : "{timing["when"]}";', f'        sdf_cond : "{timing["sdf_cond"]}";']
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 out += _table(kind, delay_template, cell["index_1"], cell["index_2"], tables[kind], "        ")
             out.append("      }")
+            if timing.get("when"):
+                continue
             out += [
                 "      internal_power () {",
                 f'        related_pin : "{timing["related"]}";',

@@ -18,11 +18,21 @@ Nothing from it is copied here.
 | Runner | `ubiety_pi/spice/` | Jinja2 deck templates, one folder and one thread per ngspice run, both output streams read, every figure required, one rerun with twice the window, a cache keyed by deck text, a process pool of one worker per core |
 | Characterisation | `ubiety_pi/characterise/` | Function from a DC truth table checked against the platform Liberty, arcs and side states, delay, slew and internal energy tables with midpoint refinement, pin capacitance, leakage per input state |
 | Liberty writer | `ubiety_pi/liberty/writer.py` | One NLDM library per corner in the kit's units and thresholds |
+| Mapping | `ubiety_pi/mapping/` | Yosys maps small designs onto the library's cells and proves the netlist equal to the RTL |
 | Line parameters | `ubiety_pi/lines/parameters.py`, `inductance.py` | Per-metre R, L and Maxwell C of two coupled lines, with the C matrix checked when built; M2 resistance from `setRC.tcl`, ground and coupling capacitance from `rcx_patterns.rules`, loop inductance from closed-form partial inductances |
 | Line solvers | `ubiety_pi/lines/coefficients.py`, `mrtd.py`, `fdtd.py` | D4 connection coefficients by quadrature, and the MRTD paper's two-line scheme on that stencil and on the single FDTD coefficient, with a linear near-end driver and a capacitive far end |
 | Line references | `ubiety_pi/lines/ladder.py`, `modal.py` | The ngspice ladder of symmetric pi segments, refined by doubling, and the exact even and odd mode solution |
 | Benches | `ubiety_pi/benches/` | Commands that `signoff` runs for the figures it does not simulate itself |
 | Own checks | `ubiety_pi/correlate/` | The pending-list check, the Liberty report and the lines report |
+
+The library holds six drivers: INVx8_ASAP7_75t_SL, BUFx4_ASAP7_75t_L, AOI22xp5_ASAP7_75t_R,
+XOR2xp5_ASAP7_75t_L, MAJx2_ASAP7_75t_SL and FAx1_ASAP7_75t_R with its two outputs CON and SN.
+Each input and output pair gets one timing group whose tables hold, at each grid point, the
+slowest of the side states that sensitise the input. Where those side states give both senses,
+as on XOR2xp5_ASAP7_75t_L and the SN output of FAx1_ASAP7_75t_R, the group is `non_unate` and is
+followed by one group per side state, with that state as its `when` and `sdf_cond` and its own
+sense and tables. Internal power is written once for each pair, as the largest energy over its
+side states.
 
 Delay and slew are measured with a straight input ramp whose 10 to 90 percent time is the table's
 input transition. The grid starts from the kit's grid for the cell. Every cell midpoint of the grid
@@ -78,8 +88,8 @@ Two commands, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make run` | Characterises INVx8_ASAP7_75t_SL and BUFx4_ASAP7_75t_L at tt, ss and ff and writes `liberty/ubiety_<corner>.lib` and the sample `liberty/sample/ubiety_sample_<corner>.lib` |
-| `make test` | Runs pytest, rebuilds the CI sample into `build/lib/`, runs `signoff run signoff/ubiety.toml`, and prints `signoff/pending` with its own check |
+| `make run` | Characterises the six drivers at tt, ss and ff and writes `liberty/ubiety_<corner>.lib` and the sample `liberty/sample/ubiety_sample_<corner>.lib` |
+| `make test` | Runs pytest, rebuilds the CI sample into `build/lib/`, maps the designs of `tests/cases/mapping/` onto the committed libraries, runs `signoff run signoff/ubiety.toml`, and prints `signoff/pending` with its own check |
 
 Both create `.venv` with the Python packages of `pyproject.toml` on first use. `.ci/run` installs
 what is missing from Debian and then calls `make test`.
@@ -93,11 +103,27 @@ means that everything that failed stands on the pending list.
 ## The Liberty sample
 
 The committed library in `liberty/` is the full build of `make run`. CI cannot afford the full
-build, so it rebuilds a fixed sample, INVx8_ASAP7_75t_SL at every corner, and `[[rebuilt]]` in
+build, so it rebuilds a fixed sample, INVx8_ASAP7_75t_SL and XOR2xp5_ASAP7_75t_L at every corner,
+so that side states and a non-unate pin are rebuilt on every landing. `[[rebuilt]]` in
 `signoff/ubiety.toml` compares it with `liberty/sample/`, which `make run` writes from the same
 runs as the full library. The sample is a library of its own because `[[rebuilt]]` pairs committed
-and built files by name and compares them whole, so a one-cell build cannot stand against the
-two-cell library.
+and built files by name and compares them whole, so a two-cell build cannot stand against the
+six-cell library.
+
+## Mapping with Yosys
+
+`ubiety-pi map` synthesises each design of `tests/cases/mapping/designs.list`, a four-bit ripple
+adder and an eight-to-one multiplexer tree, onto each committed library, and fails if the netlist
+keeps a cell that the library does not hold. Yosys then reads the netlist back with the cells'
+Liberty functions as logic, and `equiv_simple` and `equiv_induct` must prove every equivalence
+point against the RTL.
+
+ABC cannot map onto the six drivers by itself. Both of its mappers need a two-input AND or NAND
+in the library, and the drivers hold none. `tests/test_mapping.py` keeps that failure in view.
+So `extract_fa` turns the full adders into FAx1_ASAP7_75t_R, ABC optimises the remaining logic
+onto Yosys's generic gates, and `ubiety_pi/mapping/cells.v` maps those gates onto our cells, with
+AOI22xp5_ASAP7_75t_R as a two-input NAND or NOR where both pins of a pair share one signal. The
+library holds no flip-flop, so `dfflibmap` maps nothing, and a design with a register is refused.
 
 ## Open items
 
