@@ -174,3 +174,23 @@ def test_admittance_capacitance_takes_largest_side_state(tmp_path, swap):
     found = crosscheck.admittance_capacitance(context, xor_arcs(), 2.0)
 
     assert found == pytest.approx({"A": 3.0, "B": 3.0})
+
+
+@pytest.mark.parametrize("input_edge", ["rise", "fall"])
+def test_input_ramp_is_straight_pieces_with_the_table_slew(tmp_path, input_edge):
+    flat = [(*INDEX, np.full((2, 2), 10.0))]
+    kinds = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+    context = xor_context(tmp_path, {("Y", pin, kind): flat for pin in ("A", "B") for kind in kinds})
+    arc = xor_arcs()[0]
+
+    deck = cell.TransitionStore(context, [arc]).job(arc, input_edge, 20.0, [1.0]).deck()
+
+    line = next(line for line in deck.splitlines() if line.startswith("vin "))
+    numbers = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    times, levels = np.array(numbers[0::2]) * 1e12, np.array(numbers[1::2])
+    assert len(times) == cell.RAMP_PIECES + 2
+    assert levels[0] == levels[1] == (0.0 if input_edge == "rise" else VDD)
+    assert np.allclose(np.diff(levels[1:]), (levels[-1] - levels[1]) / cell.RAMP_PIECES)
+    assert np.allclose(np.diff(times[1:]), np.diff(times[1:])[0])
+    # 10 to 90 % of a straight ramp is 0.8 of it
+    assert times[-1] - times[1] == pytest.approx(20.0 / 0.8)

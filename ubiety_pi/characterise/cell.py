@@ -31,6 +31,12 @@ from .tables import (
 REFINE_ROUNDS = 3
 MAX_INDEX_POINTS = 13
 STEPS_PER_WINDOW = 1000
+
+# Without these corners, a step of a long window could cross the input ramp in two or three
+# steps. FAx1_ASAP7_75t_R at tt, A rising at 10 ps into 46 fF with B and CI high, then stops
+# on "timestep too small" at a 5.1 ps step. With ten pieces its delay and slew come within
+# 0.001 % of a run whose step is held to 1 ps.
+RAMP_PIECES = 10
 SUPPLY_PINS = ("VDD", "VSS")
 
 EDGES = ("rise", "fall")
@@ -76,6 +82,17 @@ class Context:
 
     def run(self, jobs: list[Job], title: str):
         return run_all(jobs, self.root, self.kit.osdi, self.workers, title=f"{self.cell} {self.corner.name} {title}")
+
+
+def ramp_points(context: Context, full: float, start: float, end: float) -> list[tuple[float, float]]:
+    """Corners of the input source from the start of the ramp, in seconds and volts.
+
+    The ramp is cut into RAMP_PIECES straight pieces. ngspice lands a step on every corner of a
+    source, so the ramp gets that many steps however large the window's step is.
+    """
+    times = np.linspace(RAMP_START, RAMP_START + full, RAMP_PIECES + 1) * context.time
+    levels = np.linspace(start, end, RAMP_PIECES + 1)
+    return [(float(f"{time:.9g}"), round(float(level), 9)) for time, level in zip(times, levels)]
 
 
 def open_cell(cell: str, corner_name: str, root: Path, workers: int | None = None, kit: Kit | None = None) -> Context:
@@ -168,10 +185,7 @@ class TransitionStore:
             "side_label": arc.side_label,
             "slew_label": f"{slew:g}",
             "side": {pin: context.level(bit) for pin, bit in arc.side},
-            "start_level": start,
-            "end_level": end,
-            "ramp_start": RAMP_START * context.time,
-            "ramp_end": (RAMP_START + full) * context.time,
+            "ramp": ramp_points(context, full, start, end),
             "input_threshold": threshold_in / 100 * vdd,
             "output_threshold": threshold_out / 100 * vdd,
             "first_level": low if output_edge == "rise" else high,
@@ -300,10 +314,7 @@ def pin_capacitance(context: Context, arcs: list[logic.Arc], slew: float, load: 
             params = {
                 **pin_params(context, pin, side, load),
                 "input_edge": edge,
-                "start_level": start,
-                "end_level": end,
-                "ramp_start": RAMP_START * context.time,
-                "ramp_end": (RAMP_START + full) * context.time,
+                "ramp": ramp_points(context, full, start, end),
                 "stop": stop * context.time,
                 "step": stop * context.time / STEPS_PER_WINDOW,
             }

@@ -3,7 +3,7 @@
 {% for name, level in side.items() %}
 v{{ name }} {{ name }} 0 {{ level }}
 {% endfor %}
-vin {{ pin }} 0 pwl(0 {{ start_level }} {{ ramp_start }} {{ start_level }} {{ ramp_end }} {{ end_level }})
+vin {{ pin }} 0 pwl(0 {{ ramp[0][1] }}{% for time, level in ramp %} {{ time }} {{ level }}{% endfor %})
 xdut {{ ports | join(" ") }} {{ cell }}
 {% for name in outputs %}
 cload_{{ name }} {{ name }} 0 {{ load }}

@@ -3,7 +3,7 @@
 {% for pin, level in side.items() %}
 v{{ pin }} {{ pin }} 0 {{ level }}
 {% endfor %}
-vin {{ related }} 0 pwl(0 {{ start_level }} {{ ramp_start }} {{ start_level }} {{ ramp_end }} {{ end_level }})
+vin {{ related }} 0 pwl(0 {{ ramp[0][1] }}{% for time, level in ramp %} {{ time }} {{ level }}{% endfor %})
 xdut {{ ports | join(" ") }} {{ cell }}
 cload {{ output }} 0 {{ points[0].load }}
 
