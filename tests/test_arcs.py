@@ -154,3 +154,36 @@ def test_cell_whose_truth_table_differs_from_platform_is_refused(tmp_path):
 
     with pytest.raises(LogicError, match="differs from"):
         cell.characterise("XOR2xp5_ASAP7_75t_L", "tt", tmp_path, workers=1, kit=WrongKit())
+
+
+GRID = ([10.0, 20.0, 40.0], [1.0, 2.0, 4.0])
+MIDDLE = ([15.0, 30.0], [1.5, 3.0])
+
+
+def plane(slews, loads):
+    return np.array([[100.0 + s + 2.0 * c for c in loads] for s in slews])
+
+
+@pytest.mark.parametrize("ratio", [0.98, 1.02])
+def test_between_point_either_side_of_bound(ratio):
+    # a simulated midpoint that the plane through the grid misses by this share of its 5 %
+    middle = plane(*MIDDLE)
+    middle[1, 1] = middle[1, 1] / (1 - ratio * 0.05)
+
+    worst = cell.worst_between({"cell_rise": plane(*GRID)}, {"cell_rise": middle}, *GRID, *MIDDLE)
+
+    assert worst["ratio"] == pytest.approx(ratio)
+    assert (worst["slew"], worst["load"]) == (30.0, 3.0)
+
+
+@pytest.mark.parametrize("order", [("cell_rise", "fall_transition"), ("fall_transition", "cell_rise")])
+def test_between_point_worst_over_tables_in_either_order(order):
+    first, second = plane(*MIDDLE), plane(*MIDDLE)
+    first[0, 0] += 3.0
+    second[1, 0] += 6.0
+    middle = dict(zip(order, (first, second)))
+    grid = {kind: plane(*GRID) for kind in order}
+
+    worst = cell.worst_between(grid, middle, *GRID, *MIDDLE)
+
+    assert (worst["table"], worst["slew"], worst["load"]) == (order[1], 30.0, 1.5)

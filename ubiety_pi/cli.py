@@ -23,6 +23,13 @@ def _characterise(arguments) -> int:
     missing = sorted(set(arguments.sample) - set(arguments.cells))
     if missing or (arguments.sample_library and not arguments.sample):
         raise SystemExit(f"sample cells {missing or 'none'} must be among --cells")
+    named = {f"{cell}/{corner}" for cell in arguments.cells for corner in arguments.corners}
+    unknown = sorted(set(arguments.leave_out) - named)
+    if unknown:
+        raise SystemExit(f"--leave-out names no cell and corner being characterised: {', '.join(unknown)}")
+    sampled = sorted(entry for entry in arguments.leave_out if entry.split("/")[0] in arguments.sample)
+    if sampled:
+        raise SystemExit(f"--leave-out names a sample cell, which CI rebuilds at every corner: {', '.join(sampled)}")
     for corner in arguments.corners:
         models = []
         for cell in arguments.cells:
@@ -35,14 +42,27 @@ def _characterise(arguments) -> int:
                 f"{cell} {corner}: grid {len(model['index_1'])}x{len(model['index_2'])}, "
                 f"worst midpoint {between['ratio']:.2f} of the arc bound after {between['rounds']} added rounds"
             )
+            for miss in model["left_out"]:
+                print(
+                    f"{cell} {corner}: left out of the library, {miss['group']} {miss['table']} misses its midpoint "
+                    f"at slew {miss['slew']:g} and load {miss['load']:g} by {miss['ratio']:.2f} of the bound "
+                    f"({miss['interpolated']:.2f} interpolated, {miss['simulated']:.2f} simulated)"
+                )
             models.append(model)
         conventions = kit.conventions(arguments.cells[0], corner)
         for cell in arguments.cells[1:]:
             if kit.conventions(cell, corner) != conventions:
                 raise SystemExit(f"{cell}: its platform Liberty has other units or thresholds than {arguments.cells[0]}")
-        libraries = [(arguments.library, models)]
+        # a cell with any group that misses its midpoints is left out whole, because sta would
+        # otherwise time that pin pair with only the arcs that remain
+        written = [
+            model for model in models if f"{model['cell']}/{corner}" not in arguments.leave_out and not model["left_out"]
+        ]
+        if not written:
+            raise SystemExit(f"every cell is left out at {corner}")
+        libraries = [(arguments.library, written)]
         if arguments.sample_library:
-            sample = [model for model in models if model["cell"] in arguments.sample]
+            sample = [model for model in written if model["cell"] in arguments.sample]
             libraries.append((arguments.sample_library, sample))
         for prefix, chosen in libraries:
             path = Path(f"{prefix}_{corner}.lib")
@@ -65,6 +85,9 @@ def main(argv: list[str] | None = None) -> int:
     characterise.add_argument("--sample", nargs="*", default=[], help="cells of the sample library")
     characterise.add_argument("--sample-library", help="path prefix of a library holding only the sample cells")
     characterise.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
+    characterise.add_argument(
+        "--leave-out", nargs="*", default=[], metavar="CELL/CORNER", help="characterised but not written to that library"
+    )
     characterise.set_defaults(handler=_characterise)
 
     pending = commands.add_parser("pending", help="print signoff/pending and refuse any accuracy figure on it")

@@ -392,6 +392,21 @@ def timing_arcs(arcs: list[logic.Arc], outputs: list[str], inputs: list[str], ar
     return timing
 
 
+def worst_between(tables: dict, middle: dict, slews, loads, middle_slews, middle_loads) -> dict:
+    """Largest share of the bound by which a group's grid tables miss its simulated midpoints."""
+    worst = {"ratio": 0.0}
+    for kind, simulated in sorted(middle.items()):
+        for i, s in enumerate(middle_slews):
+            for j, c in enumerate(middle_loads):
+                estimate = interpolate(slews, loads, tables[kind], s, c)
+                value = float(simulated[i][j])
+                ratio = abs(estimate - value) / allowed_error(value, ARC_PERCENT, ARC_PS)
+                if ratio > worst["ratio"]:
+                    worst = {"ratio": ratio, "table": kind, "slew": s, "load": c}
+                    worst.update(simulated=value, interpolated=estimate)
+    return worst
+
+
 def characterise(cell: str, corner_name: str, root: Path, workers: int | None = None, kit: Kit | None = None) -> dict:
     context = open_cell(cell, corner_name, root, workers, kit)
     kit = context.kit
@@ -435,6 +450,26 @@ def characterise(cell: str, corner_name: str, root: Path, workers: int | None = 
 
     timing = timing_arcs(arcs, context.outputs, context.inputs, arc_tables)
 
+    # each written group against its own simulated midpoints
+    middle_slews, middle_loads = midpoints(slews), midpoints(loads)
+
+    def middle_tables(arc: logic.Arc, input_edge: str) -> dict[str, np.ndarray]:
+        output_edge = arc.output_edge(input_edge)
+        return {
+            f"cell_{output_edge}": store.table(arc, input_edge, middle_slews, middle_loads, 0),
+            f"{output_edge}_transition": store.table(arc, input_edge, middle_slews, middle_loads, 1),
+        }
+
+    middles = timing_arcs(arcs, context.outputs, context.inputs, middle_tables)
+    kept, left_out = [], []
+    for group, middle in zip(timing, middles):
+        worst = worst_between(group["tables"], middle["tables"], slews, loads, middle_slews, middle_loads)
+        group_name = f"{group['related']}->{group['output']}" + (f" when {group['when']}" if group.get("when") else "")
+        if worst["ratio"] > 1.0:
+            left_out.append({"group": group_name, **worst})
+        else:
+            kept.append(group)
+
     return {
         "cell": cell,
         "corner": corner_name,
@@ -449,7 +484,8 @@ def characterise(cell: str, corner_name: str, root: Path, workers: int | None = 
         "capacitance": capacitance,
         "leakage": leakage,
         "cell_leakage": float(np.mean([entry["value"] for entry in leakage])),
-        "timing": timing,
+        "timing": kept,
+        "left_out": left_out,
         "between_points": between,
         "kit_liberty": kit.liberty_path(cell, corner_name).name,
     }

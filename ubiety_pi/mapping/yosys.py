@@ -19,6 +19,13 @@ from ..kit import parse_liberty_file
 YOSYS_LIMIT_SECONDS = 600
 
 CELL_MAP = Path(__file__).parent / "cells.v"
+FULL_ADDER = "FAx1_ASAP7_75t_R"
+
+# only where the library holds the full adder; otherwise ABC builds the sum and carry from gates
+FULL_ADDER_STEPS = """\
+extract_fa -fa
+techmap -map {cells} t:$fa
+"""
 GENERIC_GATES = "NAND,NOR,AND,OR,XOR,XNOR,MUX,AOI4"
 
 # ABC cannot map onto these six cells itself, because both its mappers need a two-input AND or
@@ -31,9 +38,7 @@ read_verilog -sv {verilog}
 hierarchy -check -top {top}
 synth -top {top} -flatten
 dfflibmap -liberty {liberty}
-extract_fa -fa
-techmap -map {cells} t:$fa
-abc -g {gates}
+{full_adders}abc -g {gates}
 techmap -map {cells}
 opt_clean -purge
 tee -q -o {statistics} stat -json -liberty {liberty}
@@ -137,11 +142,13 @@ def map_design(verilog: Path, top: str, liberty: Path, folder: Path) -> Mapping:
     statistics = folder / "statistics.json"
     netlist = folder / f"{top}_mapped.v"
     statistics.unlink(missing_ok=True)
+    full_adders = FULL_ADDER_STEPS.format(cells=CELL_MAP) if FULL_ADDER in library_cells(liberty) else ""
     script = MAP_SCRIPT.format(
         verilog=verilog.resolve(),
         top=top,
         liberty=liberty.resolve(),
         cells=CELL_MAP,
+        full_adders=full_adders,
         gates=GENERIC_GATES,
         statistics=statistics.name,
         netlist=netlist.name,

@@ -122,7 +122,8 @@ ABC cannot map onto the six drivers by itself. Both of its mappers need a two-in
 in the library, and the drivers hold none. `tests/test_mapping.py` keeps that failure in view.
 So `extract_fa` turns the full adders into FAx1_ASAP7_75t_R, ABC optimises the remaining logic
 onto Yosys's generic gates, and `ubiety_pi/mapping/cells.v` maps those gates onto our cells, with
-AOI22xp5_ASAP7_75t_R as a two-input NAND or NOR where both pins of a pair share one signal. The
+AOI22xp5_ASAP7_75t_R as a two-input NAND or NOR where both pins of a pair share one signal. At a
+corner whose library leaves FAx1_ASAP7_75t_R out, ABC builds the adder from the other cells. The
 library holds no flip-flop, so `dfflibmap` maps nothing, and a design with a register is refused.
 
 ## Open items
