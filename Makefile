@@ -6,6 +6,9 @@ BIN := $(VENV)/bin
 CORNERS := tt ss ff
 CELLS := INVx8_ASAP7_75t_SL BUFx4_ASAP7_75t_L AOI22xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_L MAJx2_ASAP7_75t_SL FAx1_ASAP7_75t_R
 SAMPLE := INVx8_ASAP7_75t_SL XOR2xp5_ASAP7_75t_L
+# FAx1_ASAP7_75t_R misses its midpoints at tt and ss, and at ff its transitions that start with
+# A, B and CI high find no operating point; signoff/pending gives the figures
+LEAVE_OUT := FAx1_ASAP7_75t_R/tt FAx1_ASAP7_75t_R/ss FAx1_ASAP7_75t_R/ff
 
 .PHONY: run test report report-lines
 
@@ -16,7 +19,8 @@ $(VENV)/installed: pyproject.toml
 
 run: $(VENV)/installed
 	$(BIN)/ubiety-pi characterise --cells $(CELLS) --corners $(CORNERS) \
-		--library liberty/ubiety --sample $(SAMPLE) --sample-library liberty/sample/ubiety_sample
+		--library liberty/ubiety --sample $(SAMPLE) --sample-library liberty/sample/ubiety_sample \
+		--leave-out $(LEAVE_OUT)
 
 # each stage prints its wall and core time
 test: $(VENV)/installed

@@ -83,10 +83,12 @@ Findings on the first plan
      - Characterisation was undercounted. Six drivers have 42 sensitised arcs per corner, and
        full 7x7 grids at three corners cost about 313 core-minutes.
      - medium
-     - ``make run`` builds and commits the full library. CI rebuilds a fixed sample and
-       ``[[rebuilt]]`` compares it with the committed one. Grids grow only where a midpoint
-       check asks for it.
-     - ``make test`` prints the wall and core time of each stage. See ``reports/liberty.md``.
+     - ``make run`` builds and commits the full library. CI rebuilds a fixed sample,
+       INVx8_ASAP7_75t_SL and XOR2xp5_ASAP7_75t_L at every corner, and ``[[rebuilt]]``
+       compares it with the committed one. Grids grow only where a midpoint check asks for it.
+     - ``make test`` prints the wall and core time of each stage. The README gives the measured
+       cost of ``make run`` (552 core-minutes for six cells from an empty transient cache).
+       See ``reports/liberty.md``.
    * - 9
      - A fixed 600 ps window misses the output of INVx8 at SS with a 320 ps input and
        368.64 fF, whose 10 % crossing lies near 700 ps.

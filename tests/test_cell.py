@@ -71,6 +71,11 @@ def xor_arcs():
     return logic.arcs({"Y": [(v, expression(v)) for v in vectors]}, ["A", "B"])
 
 
+def majority_table():
+    expression = logic.Expression("A B + A C + B C")
+    return {"Y": [(v, expression(v)) for v in logic.vectors(["A", "B", "C"])]}
+
+
 def side_bit(job):
     (level,) = job.params["side"].values()
     return int(level > VDD / 2)
@@ -145,8 +150,8 @@ class AnalyticStore:
 @pytest.mark.parametrize(
     "bumps, worst",
     [
-        ({("rise", 15.0, 1.5): 1.0, ("fall", 30.0, 3.0): 2.0}, ("fall", 30.0, 3.0)),
-        ({("rise", 15.0, 1.5): 2.0, ("fall", 30.0, 3.0): 1.0}, ("rise", 15.0, 1.5)),
+        ({("rise", 15.0, 1.5): 1.0, ("fall", 30.0, 3.0): 2.0}, ("cell_fall", 30.0, 3.0)),
+        ({("rise", 15.0, 1.5): 2.0, ("fall", 30.0, 3.0): 1.0}, ("cell_rise", 15.0, 1.5)),
     ],
 )
 def test_refine_reports_worst_midpoint(bumps, worst):
@@ -155,8 +160,28 @@ def test_refine_reports_worst_midpoint(bumps, worst):
     slews, loads, between = cell.refine(store, [10.0, 20.0, 40.0], [1.0, 2.0, 4.0])
 
     assert (slews, loads, between["rounds"]) == ([10.0, 20.0, 40.0], [1.0, 2.0, 4.0], 0)
-    assert (between["input_edge"], between["slew"], between["load"]) == worst
-    assert between["quantity"] == "delay"
+    assert (between["table"], between["slew"], between["load"]) == worst
+    assert between["group"] == "A->Y"
+
+
+class CreasedStore(AnalyticStore):
+    """Two side states whose planar delays cross, so that the slowest of them has a crease."""
+
+    def fill(self, slews, loads, title):
+        for arc, edge, slew, load in itertools.product(self.arcs, cell.EDGES, slews, loads):
+            delay = 100.0 + slew if dict(arc.side)["B"] == 0 else 130.0
+            self.values[(arc, edge, slew, load)] = (delay, 10.0, 0.0, 0.0)
+
+
+def test_refine_judges_the_slowest_side_state_as_written():
+    arcs = [arc for arc in logic.arcs(majority_table(), ["A", "B", "C"]) if arc.related == "A"]
+    store = CreasedStore(arcs, {})
+
+    slews, loads, between = cell.refine(store, [10.0, 20.0, 40.0], [1.0, 2.0])
+
+    # max(120, 130) = 130 at 20 and 140 at 40 interpolate to 135 at 30, where both give 130
+    assert slews == [10.0, 20.0, 30.0, 40.0]
+    assert between["rounds"] == 1
 
 
 @pytest.mark.parametrize("swap", [False, True])

@@ -52,10 +52,11 @@ def test_cell_missing_a_midpoint_is_left_out_of_that_corner(tmp_path, written, c
     assert "FAx1_ASAP7_75t_R ss: left out of the library, CI->SN fall_transition" in capsys.readouterr().out
 
 
-def test_named_cell_is_left_out_of_that_corner_only(tmp_path, written):
+def test_named_cell_is_not_characterised_at_that_corner(tmp_path, written, capsys):
     assert cli.main(arguments(tmp_path, "--leave-out", "FAx1_ASAP7_75t_R/tt")) == 0
 
     assert written == {"lib_tt": ["INVx8_ASAP7_75t_SL"], "lib_ss": ["INVx8_ASAP7_75t_SL"]}
+    assert "FAx1_ASAP7_75t_R tt: left out by --leave-out, not characterised" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("entry", ["FAx1_ASAP7_75t_R/ff", "NOSUCH_ASAP7_75t_R/tt", "FAx1_ASAP7_75t_R"])

@@ -65,12 +65,13 @@ def test_render_shows_medians_and_worst_share_of_bound():
 
     # Inverter at tt on grid: 3 ps against 97 ps is 0.62 of 4.85 ps, more than the slew's
     # 1.2 ps (13.6 %, 0.60 of 2 ps) and the rise's 4 ps (0.41 of 9.8 ps).
-    # Between points: 51.5 ps, the further run, is 1.5 ps off, 0.58 of 2.575 ps; the slew's 1 ps is 0.50 of 2 ps.
+    # Between points: 51.5 ps, the slower side state, is 1.5 ps off, 0.58 of 2.575 ps; the slew's 1 ps is
+    # 0.50 of 2 ps. At ss the slower of 79.0 and 79.6 ps is the reference.
     assert lines[-4:] == [
         f"| {BUFFER} | tt | 4.50 % | -2.44 % (-1.00 ps) | +4.35 % (+0.50 ps) |",
         f"| {BUFFER} | ss | 2.00 % | +1.69 % (+1.00 ps) | -0.99 % (-0.25 ps) |",
         f"| {INVERTER} | tt | 2.00 % | +3.09 % (+3.00 ps) | -2.91 % (-1.50 ps) |",
-        f"| {INVERTER} | ss | 6.50 % | +1.27 % (+1.00 ps) | -1.64 % (-0.50 ps) |",
+        f"| {INVERTER} | ss | 6.50 % | +0.50 % (+0.40 ps) | -1.64 % (-0.50 ps) |",
     ]
 
 
@@ -104,15 +105,15 @@ def test_worst_is_largest_share_of_bound(order):
 
 
 @pytest.mark.parametrize(
-    "simulated, furthest",
-    [([50.5, 51.5], 51.5), ([51.5, 50.5], 51.5), ([48.0, 50.5], 48.0), ([50.5, 48.0], 48.0)],
+    "simulated, slowest",
+    [([50.5, 51.5], 51.5), ([51.5, 50.5], 51.5), ([48.0, 50.5], 50.5), ([50.5, 48.0], 50.5)],
 )
-def test_furthest_ngspice_value_is_kept(simulated, furthest):
+def test_slowest_side_state_is_the_reference(simulated, slowest):
     item = {"name": f"{INVERTER}/tt/delay/A-Y/fall", "table_ps": 50.0, "ngspice_ps": simulated}
 
     (error,) = arc_errors({"checks": {"arcs": {"items": [item]}}})[(INVERTER, "tt", False)]
 
-    assert error.ngspice_ps == furthest
+    assert error.ngspice_ps == slowest
 
 
 def test_missing_report(tmp_path):
@@ -181,4 +182,18 @@ def test_incomplete_report_stops(tmp_path, change, message):
     path = edited(tmp_path, change)
 
     with pytest.raises(ReportError, match=message):
+        render(path, "abc1234")
+
+
+@pytest.mark.parametrize("shift, stops", [(0.0009, False), (0.0011, True)])
+def test_median_agreement_either_side_of_rounding_allowance(tmp_path, shift, stops):
+    path = copied(tmp_path)
+    report = json.loads(path.read_text())
+    report["figures"]["kit_median_error_tt_plain_pct"] += shift
+    path.write_text(json.dumps(report))
+
+    if stops:
+        with pytest.raises(ReportError, match="kit_median_error_tt_plain_pct"):
+            render(path, "abc1234")
+    else:
         render(path, "abc1234")

@@ -108,4 +108,4 @@ def test_window_covers_largest_slow_point(slow_corner, input_edge):
     measured = parse_figures((folder / "ngspice.log").read_text())
     output_edge = job.params["output_edge"]
     tenth = measured["tfirst"] if output_edge == "rise" else measured["tlast"]
-    assert job.params["ramp_start"] < tenth < figures["window_0"]
+    assert job.params["ramp"][0][0] < tenth < figures["window_0"]

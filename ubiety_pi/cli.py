@@ -33,6 +33,9 @@ def _characterise(arguments) -> int:
     for corner in arguments.corners:
         models = []
         for cell in arguments.cells:
+            if f"{cell}/{corner}" in arguments.leave_out:
+                print(f"{cell} {corner}: left out by --leave-out, not characterised")
+                continue
             model = characterise(cell, corner, build, arguments.jobs, kit)
             folder = build / "models" / corner
             folder.mkdir(parents=True, exist_ok=True)
@@ -55,9 +58,7 @@ def _characterise(arguments) -> int:
                 raise SystemExit(f"{cell}: its platform Liberty has other units or thresholds than {arguments.cells[0]}")
         # a cell with any group that misses its midpoints is left out whole, because sta would
         # otherwise time that pin pair with only the arcs that remain
-        written = [
-            model for model in models if f"{model['cell']}/{corner}" not in arguments.leave_out and not model["left_out"]
-        ]
+        written = [model for model in models if not model["left_out"]]
         if not written:
             raise SystemExit(f"every cell is left out at {corner}")
         libraries = [(arguments.library, written)]
@@ -86,7 +87,7 @@ def main(argv: list[str] | None = None) -> int:
     characterise.add_argument("--sample-library", help="path prefix of a library holding only the sample cells")
     characterise.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
     characterise.add_argument(
-        "--leave-out", nargs="*", default=[], metavar="CELL/CORNER", help="characterised but not written to that library"
+        "--leave-out", nargs="*", default=[], metavar="CELL/CORNER", help="neither characterised nor written at that corner"
     )
     characterise.set_defaults(handler=_characterise)
 

@@ -234,11 +234,34 @@ class TransitionStore:
         return np.array([[self.values[(arc, input_edge, s, c)][position] for c in loads] for s in slews])
 
 
-def refine(store: TransitionStore, slews: list[float], loads: list[float]) -> tuple[list, list, dict]:
-    """Grow the grid until bilinear interpolation meets half the arc bound at every cell midpoint.
+def written_groups(store: TransitionStore, slews: list[float], loads: list[float]) -> list[tuple[str, dict]]:
+    """Delay and slew tables of every timing group the library will hold, on the given index."""
 
-    Both the row and the column through a failing midpoint are added, for at most
-    REFINE_ROUNDS rounds and MAX_INDEX_POINTS points per index.
+    def tables(arc: logic.Arc, input_edge: str) -> dict[str, np.ndarray]:
+        output_edge = arc.output_edge(input_edge)
+        return {
+            f"cell_{output_edge}": store.table(arc, input_edge, slews, loads, 0),
+            f"{output_edge}_transition": store.table(arc, input_edge, slews, loads, 1),
+        }
+
+    outputs = list(dict.fromkeys(arc.output for arc in store.arcs))
+    inputs = list(dict.fromkeys(arc.related for arc in store.arcs))
+    groups = timing_arcs(store.arcs, outputs, inputs, tables)
+    return [(group_name(group), group["tables"]) for group in groups]
+
+
+def group_name(group: dict) -> str:
+    condition = f" when {group['when']}" if group.get("when") else ""
+    return f"{group['related']}->{group['output']}{condition}"
+
+
+def refine(store: TransitionStore, slews: list[float], loads: list[float]) -> tuple[list, list, dict]:
+    """Grow the grid until bilinear interpolation meets half the bound at every cell midpoint.
+
+    The tables judged are those the library will hold, so an unconditional group is judged on
+    the slowest side state at each point, crease included. Both the row and the column through
+    a failing midpoint are added, for at most REFINE_ROUNDS rounds and MAX_INDEX_POINTS points
+    per index.
     """
     rounds = 0
     while True:
@@ -247,25 +270,18 @@ def refine(store: TransitionStore, slews: list[float], loads: list[float]) -> tu
         store.fill(middle_slews, middle_loads, "midpoints")
         worst = {"ratio": 0.0}
         add_slews, add_loads = set(), set()
-        for arc, input_edge in itertools.product(store.arcs, EDGES):
-            for position, quantity in enumerate(QUANTITIES):
-                grid = store.table(arc, input_edge, slews, loads, position)
+        grid_groups = written_groups(store, slews, loads)
+        middle_groups = written_groups(store, middle_slews, middle_loads)
+        for (name, grid), (_, middle) in zip(grid_groups, middle_groups):
+            for kind, simulated in sorted(middle.items()):
                 for i, s in enumerate(middle_slews):
                     for j, c in enumerate(middle_loads):
-                        simulated = store.values[(arc, input_edge, s, c)][position]
-                        estimate = interpolate(slews, loads, grid, s, c)
-                        ratio = abs(estimate - simulated) / allowed_error(simulated, ARC_PERCENT, ARC_PS)
+                        estimate = interpolate(slews, loads, grid[kind], s, c)
+                        value = float(simulated[i][j])
+                        ratio = abs(estimate - value) / allowed_error(value, ARC_PERCENT, ARC_PS)
                         if ratio > worst["ratio"]:
-                            worst = {
-                                "ratio": ratio,
-                                "arc": f"{arc.related}->{arc.output} {arc.side_label}",
-                                "input_edge": input_edge,
-                                "quantity": quantity,
-                                "slew": s,
-                                "load": c,
-                                "simulated": simulated,
-                                "interpolated": estimate,
-                            }
+                            worst = {"ratio": ratio, "group": name, "table": kind, "slew": s, "load": c}
+                            worst.update(simulated=value, interpolated=estimate)
                         if ratio > 0.5:
                             add_slews.add(s)
                             add_loads.add(c)
@@ -452,21 +468,12 @@ def characterise(cell: str, corner_name: str, root: Path, workers: int | None = 
 
     # each written group against its own simulated midpoints
     middle_slews, middle_loads = midpoints(slews), midpoints(loads)
-
-    def middle_tables(arc: logic.Arc, input_edge: str) -> dict[str, np.ndarray]:
-        output_edge = arc.output_edge(input_edge)
-        return {
-            f"cell_{output_edge}": store.table(arc, input_edge, middle_slews, middle_loads, 0),
-            f"{output_edge}_transition": store.table(arc, input_edge, middle_slews, middle_loads, 1),
-        }
-
-    middles = timing_arcs(arcs, context.outputs, context.inputs, middle_tables)
+    middles = written_groups(store, middle_slews, middle_loads)
     kept, left_out = [], []
-    for group, middle in zip(timing, middles):
-        worst = worst_between(group["tables"], middle["tables"], slews, loads, middle_slews, middle_loads)
-        group_name = f"{group['related']}->{group['output']}" + (f" when {group['when']}" if group.get("when") else "")
+    for group, (name, middle) in zip(timing, middles):
+        worst = worst_between(group["tables"], middle, slews, loads, middle_slews, middle_loads)
         if worst["ratio"] > 1.0:
-            left_out.append({"group": group_name, **worst})
+            left_out.append({"group": name, **worst})
         else:
             kept.append(group)
 

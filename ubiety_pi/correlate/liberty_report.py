@@ -20,6 +20,11 @@ from ..provenance import commit, described
 ARC_ITEM = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<quantity>delay|slew)/(?P<arc>[^/]+)/(?P<edge>rise|fall)(?P<between>/between)?$")
 CORNER_ORDER = {"tt": 0, "ss": 1, "ff": 2}
 
+# The reference tables hold six significant digits, so a median taken from them can differ
+# from signoff's own by about 1e-4 percentage points (0.00014 at ff on the six-cell library).
+# A misread table moves it by far more.
+MEDIAN_AGREEMENT_PCT = 1e-3
+
 
 class ReportError(Exception):
     pass
@@ -72,9 +77,11 @@ def arc_errors(report: dict) -> dict[tuple[str, str, bool], list[ArcError]]:
             raise ReportError(f"arcs item {item['name']} has no table_ps or ngspice_ps")
         simulated = item["ngspice_ps"]
         simulated = simulated if isinstance(simulated, list) else [simulated]
-        worst = max(simulated, key=lambda value: abs(float(item["table_ps"]) - float(value)))
+        # signoff gives the range over the side states that the group allows, and the table must
+        # hold the slowest of them
+        slowest = max(float(value) for value in simulated)
         key = (match["cell"], match["corner"], bool(match["between"]))
-        found.setdefault(key, []).append(ArcError(item["name"], float(item["table_ps"]), float(worst)))
+        found.setdefault(key, []).append(ArcError(item["name"], float(item["table_ps"]), slowest))
     if not found:
         raise ReportError("the arcs check has no delay or slew item")
     return found
@@ -134,7 +141,7 @@ def render(report_path: Path, commit: str) -> str:
         if name not in report["figures"]:
             raise ReportError(f"{report_path} has no figure {name}")
         ours = medians[("*", corner)][0]
-        if abs(ours - report["figures"][name]) > 1e-6 * max(1.0, ours):
+        if abs(ours - report["figures"][name]) > MEDIAN_AGREEMENT_PCT:
             raise ReportError(f"the median of reference.{corner}.csv is {ours}, signoff's {name} is {report['figures'][name]}")
 
     lines = [
@@ -146,7 +153,8 @@ def render(report_path: Path, commit: str) -> str:
         "The kit median is the median relative error of our delay and slew tables against the kit's "
         "at the kit's grid points. The arc errors are signoff's own ngspice runs against our tables, at "
         "the grid point and the point between grid points that signoff chose for each arc and edge; each "
-        "is the item with the largest share of the bound of 5 % or 2 ps.",
+        "is the item with the largest share of the bound of 5 % or 2 ps, taken against the slowest side state "
+        "that signoff simulated for the group.",
         "",
         "| corner | kit median error, all cells | entries |",
         "|---|---|---|",

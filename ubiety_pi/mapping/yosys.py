@@ -194,5 +194,5 @@ def map_all(design_list: Path, libraries: list[Path], build: Path) -> list[str]:
             proven = prove(verilog, top, mapping.netlist, liberty, folder)
             counts = ", ".join(f"{name} {count}" for name, count in sorted(mapping.cells.items()))
             total = sum(mapping.cells.values())
-            lines.append(f"{top} on {liberty.name}: {total} cells ({counts}); {proven} equivalence points proven")
+            lines.append(f"{top} on {liberty.name}: {total} cells ({counts}), equal to the RTL at all {proven} equivalence points")
     return lines

@@ -25,9 +25,10 @@ Nothing from it is copied here.
 | Benches | `ubiety_pi/benches/` | Commands that `signoff` runs for the figures it does not simulate itself |
 | Own checks | `ubiety_pi/correlate/` | The pending-list check, the Liberty report and the lines report |
 
-The library holds six drivers: INVx8_ASAP7_75t_SL, BUFx4_ASAP7_75t_L, AOI22xp5_ASAP7_75t_R,
-XOR2xp5_ASAP7_75t_L, MAJx2_ASAP7_75t_SL and FAx1_ASAP7_75t_R with its two outputs CON and SN.
-Each input and output pair gets one timing group whose tables hold, at each grid point, the
+The library is built for six drivers: INVx8_ASAP7_75t_SL, BUFx4_ASAP7_75t_L,
+AOI22xp5_ASAP7_75t_R, XOR2xp5_ASAP7_75t_L, MAJx2_ASAP7_75t_SL and FAx1_ASAP7_75t_R with its two
+outputs CON and SN. FAx1_ASAP7_75t_R is left out of all three libraries for now, for the reasons
+that `signoff/pending` gives. Each input and output pair gets one timing group whose tables hold, at each grid point, the
 slowest of the side states that sensitise the input. Where those side states give both senses,
 as on XOR2xp5_ASAP7_75t_L and the SN output of FAx1_ASAP7_75t_R, the group is `non_unate` and is
 followed by one group per side state, with that state as its `when` and `sdf_cond` and its own
@@ -37,7 +38,13 @@ side states.
 Delay and slew are measured with a straight input ramp whose 10 to 90 percent time is the table's
 input transition. The grid starts from the kit's grid for the cell. Every cell midpoint of the grid
 is simulated, and the row and column through a midpoint are added wherever bilinear
-interpolation misses it by more than half of `signoff`'s arc bound (5 % or 2 ps). Internal energy
+interpolation misses it by more than half of `signoff`'s arc bound (5 % or 2 ps). The tables
+judged are the groups as written, so an unconditional group is judged on its slowest side state,
+crease included. A cell whose written groups still miss a midpoint by more than the whole bound
+after refinement is left out of that corner's library, and `ubiety-pi characterise` prints the
+group, point and error. `--leave-out CELL/CORNER` skips a cell at a corner altogether. The input
+ramp is written as ten straight pieces, because ngspice lands a step on each corner of a source
+and a long window's step could otherwise cross the ramp in two or three steps. Internal energy
 is the charge drawn from VDD times VDD, less leakage, and less C VDD^2 of the load on a rising
 output.
 
@@ -88,7 +95,7 @@ Two commands, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make run` | Characterises the six drivers at tt, ss and ff and writes `liberty/ubiety_<corner>.lib` and the sample `liberty/sample/ubiety_sample_<corner>.lib` |
+| `make run` | Characterises the drivers at tt, ss and ff, less those named in the Makefile's `LEAVE_OUT`, and writes `liberty/ubiety_<corner>.lib` and the sample `liberty/sample/ubiety_sample_<corner>.lib` |
 | `make test` | Runs pytest, rebuilds the CI sample into `build/lib/`, maps the designs of `tests/cases/mapping/` onto the committed libraries, runs `signoff run signoff/ubiety.toml`, and prints `signoff/pending` with its own check |
 
 Both create `.venv` with the Python packages of `pyproject.toml` on first use. `.ci/run` installs
@@ -109,6 +116,16 @@ so that side states and a non-unate pin are rebuilt on every landing. `[[rebuilt
 runs as the full library. The sample is a library of its own because `[[rebuilt]]` pairs committed
 and built files by name and compares them whole, so a two-cell build cannot stand against the
 six-cell library.
+
+The characterisation cost was measured with `time make run` on eight cores. The first run below
+had only the DC decks in its cache, and a separate run of FAx1_ASAP7_75t_R alone had already put
+part of that cell's tt points there. The second added the points that judging the written groups
+asked for, with FAx1_ASAP7_75t_R left out.
+
+| run | wall | core time |
+|---|---|---|
+| Six cells at three corners, FAx1_ASAP7_75t_R stopping at ff | 87 min | 552 core-minutes |
+| Rows and columns added for the written groups | 8 min | 32 core-minutes |
 
 ## Mapping with Yosys
 

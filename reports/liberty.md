@@ -1,20 +1,29 @@
 # Liberty against ngspice and the kit
 
-Made by `signoff run signoff/ubiety.toml` and `make report` at commit 0c4863b, signoff 1.6c, verdict OPEN.
+Made by `signoff run signoff/ubiety.toml` and `make report` at commit 296b001 with uncommitted changes, signoff 1.6c, verdict OPEN.
 
-The kit median is the median relative error of our delay and slew tables against the kit's at the kit's grid points. The arc errors are signoff's own ngspice runs against our tables, at the grid point and the point between grid points that signoff chose for each arc and edge; each is the item with the largest share of the bound of 5 % or 2 ps.
+The kit median is the median relative error of our delay and slew tables against the kit's at the kit's grid points. The arc errors are signoff's own ngspice runs against our tables, at the grid point and the point between grid points that signoff chose for each arc and edge; each is the item with the largest share of the bound of 5 % or 2 ps, taken against the slowest side state that signoff simulated for the group.
 
 | corner | kit median error, all cells | entries |
 |---|---|---|
-| tt | 1.86 % | 556 |
-| ss | 2.84 % | 556 |
-| ff | 1.36 % | 484 |
+| tt | 2.12 % | 5320 |
+| ss | 3.22 % | 4408 |
+| ff | 1.50 % | 4048 |
 
 | cell | corner | kit median error | worst on grid | worst between points |
 |---|---|---|---|---|
+| AOI22xp5_ASAP7_75t_R | tt | 2.41 % | -0.77 % (-0.35 ps) | -1.46 % (-1.73 ps) |
+| AOI22xp5_ASAP7_75t_R | ss | 3.49 % | -1.22 % (-0.95 ps) | -2.45 % (-1.03 ps) |
+| AOI22xp5_ASAP7_75t_R | ff | 1.96 % | -0.52 % (-0.42 ps) | -1.32 % (-0.57 ps) |
 | BUFx4_ASAP7_75t_L | tt | 2.03 % | -0.53 % (-0.98 ps) | -1.00 % (-0.91 ps) |
-| BUFx4_ASAP7_75t_L | ss | 3.42 % | -0.30 % (-0.23 ps) | -1.07 % (-0.60 ps) |
-| BUFx4_ASAP7_75t_L | ff | 1.35 % | -0.47 % (-0.59 ps) | -0.95 % (-0.37 ps) |
+| BUFx4_ASAP7_75t_L | ss | 3.43 % | -0.31 % (-0.23 ps) | -1.07 % (-0.60 ps) |
+| BUFx4_ASAP7_75t_L | ff | 1.35 % | -0.46 % (-0.57 ps) | -0.96 % (-0.37 ps) |
 | INVx8_ASAP7_75t_SL | tt | 1.76 % | -0.26 % (-0.26 ps) | +0.42 % (+0.07 ps) |
-| INVx8_ASAP7_75t_SL | ss | 2.32 % | -0.53 % (-0.27 ps) | -0.30 % (-0.50 ps) |
+| INVx8_ASAP7_75t_SL | ss | 2.32 % | -0.53 % (-0.27 ps) | -0.30 % (-0.48 ps) |
 | INVx8_ASAP7_75t_SL | ff | 1.36 % | -0.46 % (-0.20 ps) | -0.98 % (-0.69 ps) |
+| MAJx2_ASAP7_75t_SL | tt | 1.65 % | -0.63 % (-0.44 ps) | -0.68 % (-0.24 ps) |
+| MAJx2_ASAP7_75t_SL | ss | 2.77 % | -1.28 % (-0.42 ps) | -1.56 % (-0.56 ps) |
+| MAJx2_ASAP7_75t_SL | ff | 1.14 % | -0.23 % (-0.14 ps) | -1.57 % (-0.54 ps) |
+| XOR2xp5_ASAP7_75t_L | tt | 2.14 % | -0.51 % (-1.70 ps) | -1.43 % (-0.60 ps) |
+| XOR2xp5_ASAP7_75t_L | ss | 3.31 % | -1.14 % (-0.30 ps) | -2.03 % (-1.02 ps) |
+| XOR2xp5_ASAP7_75t_L | ff | 1.40 % | -0.70 % (-0.50 ps) | -0.83 % (-0.81 ps) |
