@@ -1,6 +1,6 @@
 # Liberty against ngspice and the kit
 
-Made by `signoff run signoff/ubiety.toml` and `make report` at commit 296b001 with uncommitted changes, signoff 1.6c, verdict OPEN.
+Made by `signoff run signoff/ubiety.toml` and `make report` at commit b769c9f, signoff 1.6c, verdict OPEN.
 
 The kit median is the median relative error of our delay and slew tables against the kit's at the kit's grid points. The arc errors are signoff's own ngspice runs against our tables, at the grid point and the point between grid points that signoff chose for each arc and edge; each is the item with the largest share of the bound of 5 % or 2 ps, taken against the slowest side state that signoff simulated for the group.
 
