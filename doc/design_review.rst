@@ -185,3 +185,51 @@ Cases from the second reading
        2 ps, and the two are written as the minimum and maximum SDF ``INTERCONNECT`` delays.
      - Not built yet. The crosstalk part (``plan:xtalk/bus-delay``) brings the row and the SDF
        export.
+   * - 18
+     - Minimum and maximum delays that end at the victim's far end leave the next cell timed
+       with the quiet far-end slew. On a 200 um bus at ss the far-end slew ranges from about
+       270 ps in phase to 600 ps out of phase, so a load cell gains or loses tens of
+       picoseconds that no row sees, and a long path still passes 10 %.
+     - high
+     - Every cell driven from a victim's load pin gets an ``IOPATH`` triple at the three
+       far-end slews. Bus paths run through that load stage, against our own transistor-level
+       deck of the bus with the aggressor switching.
+     - Not built yet. The SDF writer (``plan:export/sdf``) writes the triples, and the timed
+       path rows (``plan:sta/path-sdf``) time the bus paths through the load stage.
+   * - 19
+     - A read-back ratio whose reference is zero or a small difference of large terms cannot
+       be judged in percent. A load on the driver pin has an Elmore delay of zero in both
+       tools, and C_near comes from y1 - y2^2/y3, which amplifies a small moment error.
+     - medium
+     - C_near, C_far and the total are judged as a share of the net's total capacitance, each
+       load's Elmore delay against the largest on its net, and R_pi against itself. The
+       section count is chosen on these figures with a quarter of the bound to spare.
+     - Not built yet. The SPEF read-back (``plan:export/spef-readback``) brings unit tests on
+       a load at the driver pin and on 20 um of M2 into 10 fF.
+   * - 20
+     - Sections cut at fixed fractions of an edge never land on the nodes of a coarse tree, so
+       the error of splitting a dropped node's capacitance shrinks only slowly and a doubling
+       rule can run out of sections before it meets the bound.
+     - medium
+     - Every cut lies on an original node, so keeping every node reproduces the tree exactly
+       and the doubling always ends.
+     - Not built yet. The SPEF writer (``plan:export/spef``) brings unit tests on lines of 3,
+       7 and 10 segments and on a three-sink tree.
+   * - 21
+     - A row that holds the worst error in percent, or in picoseconds, against "5 % or 2 ps,
+       whichever is larger" fails when both of its cases pass: 1.5 ps on an 8.6 ps stage is
+       17 %, and 150 ps on a 3.4 ns bus is 4.4 %.
+     - medium
+     - Each case's error is divided by its own allowance, max(5 % of the reference, 2 ps),
+       and the bench prints the worst of these shares with its case. The row holds it at 1.
+     - Not built yet. The Ceff, load-pin and bus-delay benches (``plan:nets/ceff-driver-pin``,
+       ``plan:nets/load-pin``, ``plan:xtalk/bus-delay``) bring a unit test with those two cases
+       in both orders. The Liberty report already ranks arcs by this share.
+   * - 22
+     - The CI budget counted the sample characterisation only. Transistor-level buses, solver
+       runs and fault copies for every row at three corners add tens of core-minutes.
+     - medium
+     - Each bench adds its measured cost to the README's budget when it lands, each fault
+       names the one row it must fail, and bus lengths are chosen to fit. Every listed case is
+       judged in CI.
+     - ``.ci/run`` prints each stage's time. The lines bench's cost is in the README.

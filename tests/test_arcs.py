@@ -5,7 +5,6 @@ import pytest
 
 from ubiety_pi.characterise import cell, logic
 from ubiety_pi.characterise.logic import Expression, LogicError
-from ubiety_pi.liberty.writer import write_library
 
 from ubiety_pi.kit import Conventions, Kit
 
@@ -114,36 +113,6 @@ def test_unate_pin_gets_no_conditional_group():
     assert [g["related"] for g in groups] == ["A1", "A2", "B1", "B2"]
     assert {g["sense"] for g in groups} == {"negative_unate"}
     assert [len(g["side_states"]) for g in groups] == [3, 3, 3, 3]
-
-
-def xor_model():
-    arcs = arcs_of("A ^ B", ["A", "B"])
-    timing = cell.timing_arcs(arcs, ["Y"], ["A", "B"], flat_tables(lambda arc, edge: 10.0 + len(edge)))
-    return {
-        "cell": "XOR2xp5_ASAP7_75t_L",
-        "vdd": 0.7,
-        "temperature": 25.0,
-        "area": 0.1,
-        "inputs": ["A", "B"],
-        "outputs": ["Y"],
-        "functions": {"Y": "(A * !B) + (!A * B)"},
-        "index_1": [5.0, 10.0],
-        "index_2": [1.0, 2.0],
-        "capacitance": {"A": {"rise": 0.5, "fall": 0.5}, "B": {"rise": 0.5, "fall": 0.5}},
-        "leakage": [{"when": "!A & !B", "value": 1.0}],
-        "cell_leakage": 1.0,
-        "timing": timing,
-    }
-
-
-def test_writer_gives_conditions_and_one_power_group_per_pin():
-    text = write_library("case", [xor_model()], CONVENTIONS, "test")
-
-    assert text.count("timing () {") == 6
-    assert text.count("internal_power () {") == 2
-    assert text.count('when : "!B";') == 1
-    assert text.count("sdf_cond : \"B == 1'b1\";") == 1
-    assert text.count("timing_sense : non_unate;") == 2
 
 
 @pytest.mark.spice

@@ -1,8 +1,11 @@
 """The largest and worst values that characterisation picks, each tried in both orders."""
 
 import itertools
+import re
+from dataclasses import replace
 from pathlib import Path
 
+import jinja2
 import numpy as np
 import pytest
 
@@ -144,7 +147,8 @@ class AnalyticStore:
     def fill(self, slews, loads, title):
         for arc, edge, slew, load in itertools.product(self.arcs, cell.EDGES, slews, loads):
             base = 100.0 + slew + 2.0 * load
-            self.values[(arc, edge, slew, load)] = (base + self.bumps.get((edge, slew, load), 0.0), base, 0.0, 0.0)
+            delay = base + self.bumps.get((edge, slew, load), 0.0)
+            self.values[(arc, edge, slew, load)] = cell.Transition(delay=delay, slew=base, charge=0.0, window=0.0)
 
 
 @pytest.mark.parametrize(
@@ -199,6 +203,61 @@ def test_admittance_capacitance_takes_largest_side_state(tmp_path, swap):
     found = crosscheck.admittance_capacitance(context, xor_arcs(), 2.0)
 
     assert found == pytest.approx({"A": 3.0, "B": 3.0})
+
+
+def flat_kit_tables():
+    flat = [(*INDEX, np.full((2, 2), 10.0))]
+    kinds = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+    return {("Y", pin, kind): flat for pin in ("A", "B") for kind in kinds}
+
+
+def measured_level(deck, name):
+    match = re.search(rf"^meas tran {name} when v\((\w+)\)=(\S+) (rise|fall)=1$", deck, re.M)
+    assert match, name
+    return match.group(1), float(match.group(2)), match.group(3)
+
+
+@pytest.mark.parametrize(
+    "input_edge, output_edge, first, last",
+    [("rise", "rise", 0.1, 0.9), ("fall", "fall", 0.9, 0.1)],
+)
+def test_transition_deck_measures_slew_between_its_thresholds(tmp_path, input_edge, output_edge, first, last):
+    context = xor_context(tmp_path, flat_kit_tables())
+    arc = next(a for a in xor_arcs() if a.related == "A" and a.sense == "positive_unate")
+
+    deck = cell.TransitionStore(context, [arc]).job(arc, input_edge, 10.0, [1.0]).deck()
+
+    assert measured_level(deck, "tin") == ("A", pytest.approx(0.5 * VDD), input_edge)
+    assert measured_level(deck, "tout") == ("Y", pytest.approx(0.5 * VDD), output_edge)
+    assert measured_level(deck, "tfirst") == ("Y", pytest.approx(first * VDD), output_edge)
+    assert measured_level(deck, "tlast") == ("Y", pytest.approx(last * VDD), output_edge)
+
+
+def test_renamed_figure_stops_the_deck_when_rendered(tmp_path):
+    context = xor_context(tmp_path, flat_kit_tables())
+    arc = xor_arcs()[0]
+    job = cell.TransitionStore(context, [arc]).job(arc, "rise", 10.0, [1.0])
+    names = {("delay_time" if name == "delay" else name): name for name in job.params["names"]}
+    renamed = replace(job, params={**job.params, "names": names})
+
+    with pytest.raises(jinja2.UndefinedError, match="delay"):
+        renamed.deck()
+
+
+@pytest.mark.parametrize("function", ["cell", "crosscheck"])
+def test_pin_under_test_is_never_its_own_side_input(tmp_path, function):
+    context = xor_context(tmp_path)
+    sign = {"rise": 1.0, "fall": -1.0}
+    context.answer = lambda job: {name: sign[job.params.get("input_edge", "rise")] * 1e-15 for name in job.figures}
+
+    if function == "cell":
+        cell.pin_capacitance(context, xor_arcs(), 20.0, 2.0)
+    else:
+        crosscheck.admittance_capacitance(context, xor_arcs(), 2.0)
+
+    held = {(job.params["pin"], tuple(sorted(job.params["side"]))) for job in context.jobs}
+    assert held == {("A", ("B",)), ("B", ("A",))}
+    assert len(context.jobs) == len({id(job) for job in context.jobs}) == (8 if function == "cell" else 4)
 
 
 @pytest.mark.parametrize("input_edge", ["rise", "fall"])

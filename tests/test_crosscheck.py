@@ -66,6 +66,7 @@ def test_rising_output_draws_c_vdd_squared(large_load_transitions):
     rising = large_load_transitions["fall"]
 
     assert rising.output_edge == "rise"
+    assert rising.load < rising.supply < (1 + crosscheck.INTERNAL_SHARE) * rising.load
     assert crosscheck.plausible_internal_energy(rising)
     # only half C VDD^2 taken off
     assert not crosscheck.plausible_internal_energy(replace(rising, internal=rising.internal + 0.5 * rising.load))
@@ -76,6 +77,7 @@ def test_falling_output_draws_little_from_supply(large_load_transitions):
     falling = large_load_transitions["rise"]
 
     assert falling.output_edge == "fall"
+    assert abs(falling.supply) < crosscheck.INTERNAL_SHARE * falling.load
     assert crosscheck.plausible_internal_energy(falling)
     # C VDD^2 taken off this edge too
     assert not crosscheck.plausible_internal_energy(replace(falling, internal=falling.internal - falling.load))

@@ -118,3 +118,40 @@ def test_unknown_kit():
 
 def test_area_from_lef(kit):
     assert kit.area("INVx8_ASAP7_75t_SL") == pytest.approx(0.54 * 0.27)
+
+
+def kit_tree(root: Path) -> Path:
+    """Empty asap7 folders under root, which stands in for both PDK_ROOT and FLOW_HOME."""
+    (root / "asap7").mkdir()
+    (root / "platforms" / "asap7").mkdir(parents=True)
+    return root
+
+
+@pytest.mark.parametrize("variable", ["PDK_ROOT", "FLOW_HOME"])
+def test_unset_variable_is_named(tmp_path, monkeypatch, variable):
+    monkeypatch.setenv("PDK_ROOT", str(kit_tree(tmp_path)))
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.delenv(variable)
+
+    with pytest.raises(KitError, match=f"{variable} is unset"):
+        Kit()
+
+
+@pytest.mark.parametrize("variable", ["PDK_ROOT", "FLOW_HOME"])
+def test_empty_variable_is_named(tmp_path, monkeypatch, variable):
+    monkeypatch.setenv("PDK_ROOT", str(kit_tree(tmp_path)))
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setenv(variable, "")
+
+    with pytest.raises(KitError, match=f"{variable} is unset or empty"):
+        Kit()
+
+
+def test_named_folders_need_no_variables(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+
+    kit = Kit(pdk_root=str(kit_tree(tmp_path)), flow_home=str(tmp_path))
+
+    assert kit.pdk == tmp_path / "asap7"
+    assert kit.platform == tmp_path / "platforms" / "asap7"

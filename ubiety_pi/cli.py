@@ -8,7 +8,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from .kit import CORNERS, Kit
+from .kit import CORNERS, Kit, KitError
 from .provenance import core_seconds
 
 
@@ -43,7 +43,7 @@ def _characterise(arguments) -> int:
             between = model["between_points"]
             print(
                 f"{cell} {corner}: grid {len(model['index_1'])}x{len(model['index_2'])}, "
-                f"worst midpoint {between['ratio']:.2f} of the arc bound after {between['rounds']} added rounds"
+                f"worst midpoint {between['ratio']:.2f} of the bound after {between['rounds']} added rounds"
             )
             for miss in model["left_out"]:
                 print(
@@ -113,7 +113,20 @@ def main(argv: list[str] | None = None) -> int:
     mapping.set_defaults(handler=_map)
 
     arguments = parser.parse_args(argv)
-    return arguments.handler(arguments)
+    try:
+        return arguments.handler(arguments)
+    except _refusals() as error:
+        print(f"ubiety-pi: {error}", file=sys.stderr)
+        return 1
+
+
+def _refusals() -> tuple[type[Exception], ...]:
+    # The except clause calls this only once a handler has raised, so the reports and the
+    # map command do not load the ngspice runner and jinja2 just to start.
+    from .characterise.logic import LogicError
+    from .spice.runner import SimulationError
+
+    return KitError, LogicError, SimulationError
 
 
 def _pending(arguments: list[str]) -> int:

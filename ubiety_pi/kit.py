@@ -141,13 +141,22 @@ def _string(group, name: str, path: Path) -> str:
     return str(value).strip('"')
 
 
+def _install_folder(given: str | None, variable: str, meaning: str) -> Path:
+    chosen = given or os.environ.get(variable)
+    if not chosen:
+        raise KitError(f"{variable} is unset or empty; set it to {meaning}")
+    return Path(chosen)
+
+
 class Kit:
     def __init__(self, name: str = "asap7", pdk_root: str | None = None, flow_home: str | None = None):
         if name not in KITS:
             raise KitError(f"kit {name!r} is not supported; known kits: {', '.join(KITS)}")
         self.name = name
-        self.pdk = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / name
-        self.platform = Path(flow_home or os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / name
+        pdk_folder = _install_folder(pdk_root, "PDK_ROOT", f"the folder holding {name}")
+        flow_folder = _install_folder(flow_home, "FLOW_HOME", f"the flow folder holding platforms/{name}")
+        self.pdk = pdk_folder / name
+        self.platform = flow_folder / "platforms" / name
         for folder in (self.pdk, self.platform):
             if not folder.is_dir():
                 raise KitError(f"kit folder {folder} is missing")

@@ -3,7 +3,7 @@
 The logic function comes from a DC truth table and must equal the platform Liberty's; arcs and
 side states follow from that table. Delay, slew and internal energy are simulated on the kit's
 index grid, and a row or column is added wherever bilinear interpolation misses a simulated
-midpoint by more than half the arc bound.
+midpoint by more than half the specification's bound.
 """
 
 from __future__ import annotations
@@ -11,15 +11,16 @@ from __future__ import annotations
 import itertools
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 from ..kit import Conventions, Corner, Kit, KitError, subcircuit_ports, unit_scale
-from ..spice.runner import Job, run_all
+from ..spice.runner import Job, run_all, spelled
 from . import logic
 from .tables import (
-    ARC_PERCENT,
-    ARC_PS,
+    BOUND_PERCENT,
+    BOUND_PS,
     RAMP_START,
     allowed_error,
     interpolate,
@@ -28,6 +29,10 @@ from .tables import (
     stop_time,
 )
 
+# A midpoint whose interpolation error uses more than this share of the bound gets its row and
+# column. The other half is kept for what our midpoints cannot see: signoff judges a point of
+# its own choosing between grid points, simulated with its own deck.
+REFINE_SHARE = 0.5
 REFINE_ROUNDS = 3
 MAX_INDEX_POINTS = 13
 STEPS_PER_WINDOW = 1000
@@ -40,7 +45,10 @@ RAMP_PIECES = 10
 SUPPLY_PINS = ("VDD", "VSS")
 
 EDGES = ("rise", "fall")
-QUANTITIES = ("delay", "slew")
+
+# figures of static.sp, per output and state and per state
+STATIC_FIGURES = ("level", "supply")
+PIN_CHARGE = "pin_charge"
 
 
 @dataclass
@@ -117,21 +125,41 @@ def static_states(context: Context) -> tuple[dict, dict]:
     """Truth table per output and supply power per input state, from one DC run."""
     vectors = logic.vectors(context.inputs)
     states = [{"index": k, **{p: context.level(v[p]) for p in context.inputs}} for k, v in enumerate(vectors)]
-    figures = [f"level_{o}_{k}" for k in range(len(vectors)) for o in range(len(context.outputs))]
-    figures += [f"supply_{k}" for k in range(len(vectors))]
-    params = {**context.base_params(), "inputs": context.inputs, "outputs": context.outputs, "states": states}
+    level, supply = STATIC_FIGURES
+    figures = [f"{level}_{o}_{k}" for k in range(len(vectors)) for o in range(len(context.outputs))]
+    figures += [f"{supply}_{k}" for k in range(len(vectors))]
+    params = {
+        **context.base_params(),
+        "inputs": context.inputs,
+        "outputs": context.outputs,
+        "states": states,
+        "names": spelled(STATIC_FIGURES),
+    }
     job = Job("static.sp", params, tuple(figures), label=f"{context.cell}-static", windowed=False)
     (result,) = context.run([job], "truth table")
     table = {
-        output: [(v, logic.logic_level(result[f"level_{o}_{k}"], context.corner.vdd)) for k, v in enumerate(vectors)]
+        output: [(v, logic.logic_level(result[f"{level}_{o}_{k}"], context.corner.vdd)) for k, v in enumerate(vectors)]
         for o, output in enumerate(context.outputs)
     }
-    power = {_state_key(v): result[f"supply_{k}"] * context.corner.vdd for k, v in enumerate(vectors)}
+    power = {_state_key(v): result[f"{supply}_{k}"] * context.corner.vdd for k, v in enumerate(vectors)}
     return table, power
 
 
 def _state_key(vector: dict[str, int]) -> tuple:
     return tuple(sorted(vector.items()))
+
+
+class Transition(NamedTuple):
+    """One simulated transition: delay and slew in Liberty time units, charge in coulombs, window in seconds."""
+
+    delay: float
+    slew: float
+    charge: float
+    window: float
+
+
+# transition.sp prints these for each load, the output's first and last level after the others
+TRANSITION_FIGURES = (*Transition._fields, "start", "end")
 
 
 class TransitionStore:
@@ -140,7 +168,7 @@ class TransitionStore:
     def __init__(self, context: Context, arcs: list[logic.Arc]):
         self.context = context
         self.arcs = arcs
-        self.values: dict[tuple, tuple[float, float, float, float]] = {}
+        self.values: dict[tuple, Transition] = {}
         self.kit_tables = context.kit.tables(context.cell, context.corner.name)
 
     def _estimate(self, arc: logic.Arc, output_edge: str, slew: float, load: float) -> tuple[float, float]:
@@ -191,9 +219,9 @@ class TransitionStore:
             "first_level": low if output_edge == "rise" else high,
             "last_level": high if output_edge == "rise" else low,
             "points": points,
+            "names": spelled(TRANSITION_FIGURES),
         }
-        names = ("delay", "slew", "charge", "window", "start", "end")
-        figures = tuple(f"{name}_{k}" for k in range(len(loads)) for name in names)
+        figures = tuple(f"{name}_{k}" for k in range(len(loads)) for name in TRANSITION_FIGURES)
         label = f"{context.cell}-{arc.related}-{arc.output}-{input_edge}"
         return Job("transition.sp", params, figures, label=label)
 
@@ -223,15 +251,15 @@ class TransitionStore:
                         f"{self.context.cell} {arc.related}->{arc.output} {arc.side_label} input {input_edge}, "
                         f"slew {slew:g}, load {load:g}: output goes from {levels[0]:.4g} V to {levels[1]:.4g} V"
                     )
-                self.values[(arc, input_edge, slew, load)] = (
-                    figures[f"delay_{k}"] / self.context.time,
-                    figures[f"slew_{k}"] / self.context.time,
-                    figures[f"charge_{k}"],
-                    figures[f"window_{k}"],
+                self.values[(arc, input_edge, slew, load)] = Transition(
+                    delay=figures[f"delay_{k}"] / self.context.time,
+                    slew=figures[f"slew_{k}"] / self.context.time,
+                    charge=figures[f"charge_{k}"],
+                    window=figures[f"window_{k}"],
                 )
 
-    def table(self, arc, input_edge, slews, loads, position: int) -> np.ndarray:
-        return np.array([[self.values[(arc, input_edge, s, c)][position] for c in loads] for s in slews])
+    def table(self, arc, input_edge, slews, loads, figure: str) -> np.ndarray:
+        return np.array([[getattr(self.values[(arc, input_edge, s, c)], figure) for c in loads] for s in slews])
 
 
 def written_groups(store: TransitionStore, slews: list[float], loads: list[float]) -> list[tuple[str, dict]]:
@@ -240,8 +268,8 @@ def written_groups(store: TransitionStore, slews: list[float], loads: list[float
     def tables(arc: logic.Arc, input_edge: str) -> dict[str, np.ndarray]:
         output_edge = arc.output_edge(input_edge)
         return {
-            f"cell_{output_edge}": store.table(arc, input_edge, slews, loads, 0),
-            f"{output_edge}_transition": store.table(arc, input_edge, slews, loads, 1),
+            f"cell_{output_edge}": store.table(arc, input_edge, slews, loads, "delay"),
+            f"{output_edge}_transition": store.table(arc, input_edge, slews, loads, "slew"),
         }
 
     outputs = list(dict.fromkeys(arc.output for arc in store.arcs))
@@ -256,7 +284,7 @@ def group_name(group: dict) -> str:
 
 
 def refine(store: TransitionStore, slews: list[float], loads: list[float]) -> tuple[list, list, dict]:
-    """Grow the grid until bilinear interpolation meets half the bound at every cell midpoint.
+    """Grow the grid until bilinear interpolation meets REFINE_SHARE of the bound at every cell midpoint.
 
     The tables judged are those the library will hold, so an unconditional group is judged on
     the slowest side state at each point, crease included. Both the row and the column through
@@ -278,11 +306,11 @@ def refine(store: TransitionStore, slews: list[float], loads: list[float]) -> tu
                     for j, c in enumerate(middle_loads):
                         estimate = interpolate(slews, loads, grid[kind], s, c)
                         value = float(simulated[i][j])
-                        ratio = abs(estimate - value) / allowed_error(value, ARC_PERCENT, ARC_PS)
+                        ratio = abs(estimate - value) / allowed_error(value, BOUND_PERCENT, BOUND_PS)
                         if ratio > worst["ratio"]:
                             worst = {"ratio": ratio, "group": name, "table": kind, "slew": s, "load": c}
                             worst.update(simulated=value, interpolated=estimate)
-                        if ratio > 0.5:
+                        if ratio > REFINE_SHARE:
                             add_slews.add(s)
                             add_loads.add(c)
         if not add_slews or rounds == REFINE_ROUNDS:
@@ -333,14 +361,15 @@ def pin_capacitance(context: Context, arcs: list[logic.Arc], slew: float, load: 
                 "ramp": ramp_points(context, full, start, end),
                 "stop": stop * context.time,
                 "step": stop * context.time / STEPS_PER_WINDOW,
+                "names": spelled((PIN_CHARGE,)),
             }
-            jobs.append(Job("pin_charge.sp", params, ("pin_charge",), label=f"{context.cell}-{pin}-charge-{edge}"))
+            jobs.append(Job("pin_charge.sp", params, (PIN_CHARGE,), label=f"{context.cell}-{pin}-charge-{edge}"))
             keys.append((pin, edge))
     results = context.run(jobs, "pin capacitance")
     capacitance: dict[str, dict[str, float]] = {pin: {} for pin in context.inputs}
     for (pin, edge), figures in zip(keys, results):
         sign = 1.0 if edge == "rise" else -1.0
-        value = sign * figures["pin_charge"] / vdd / context.capacitance
+        value = sign * figures[PIN_CHARGE] / vdd / context.capacitance
         capacitance[pin][edge] = max(capacitance[pin].get(edge, float("-inf")), value)
     for pin, values in capacitance.items():
         if min(values.values()) <= 0:
@@ -416,7 +445,7 @@ def worst_between(tables: dict, middle: dict, slews, loads, middle_slews, middle
             for j, c in enumerate(middle_loads):
                 estimate = interpolate(slews, loads, tables[kind], s, c)
                 value = float(simulated[i][j])
-                ratio = abs(estimate - value) / allowed_error(value, ARC_PERCENT, ARC_PS)
+                ratio = abs(estimate - value) / allowed_error(value, BOUND_PERCENT, BOUND_PS)
                 if ratio > worst["ratio"]:
                     worst = {"ratio": ratio, "table": kind, "slew": s, "load": c}
                     worst.update(simulated=value, interpolated=estimate)
@@ -455,12 +484,12 @@ def characterise(cell: str, corner_name: str, root: Path, workers: int | None = 
         after = power[_state_key({**side, arc.related: 1 if input_edge == "rise" else 0})]
         crossing = (RAMP_START + np.array([context.full_ramp(s) for s in slews])[:, None] / 2) * context.time
         load = np.array(loads)[None, :] * context.capacitance
-        charge = store.table(arc, input_edge, slews, loads, 2)
-        window = store.table(arc, input_edge, slews, loads, 3)
+        charge = store.table(arc, input_edge, slews, loads, "charge")
+        window = store.table(arc, input_edge, slews, loads, "window")
         energy = internal_energy(charge, window, crossing, before, after, load, vdd, output_edge)
         return {
-            f"cell_{output_edge}": store.table(arc, input_edge, slews, loads, 0),
-            f"{output_edge}_transition": store.table(arc, input_edge, slews, loads, 1),
+            f"cell_{output_edge}": store.table(arc, input_edge, slews, loads, "delay"),
+            f"{output_edge}_transition": store.table(arc, input_edge, slews, loads, "slew"),
             f"{output_edge}_power": energy / energy_unit,
         }
 

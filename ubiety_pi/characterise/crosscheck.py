@@ -13,7 +13,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from ..kit import KitError
-from ..spice.runner import Job
+from ..spice.runner import Job, spelled
 from . import logic
 from .cell import Context, TransitionStore, _state_key, internal_energy, pin_params
 from .tables import RAMP_START
@@ -43,6 +43,10 @@ LEAKAGE_TOLERANCE = 0.02
 # leaves about 0.5, and C VDD^2 taken off the falling edge about -1.
 INTERNAL_SHARE = 0.2
 
+# figures of pin_admittance.sp and crosscheck_device_leakage.sp
+CAPACITANCE = "capacitance"
+DEVICE_CURRENTS = ("drain_current", "gate_current", "source_current", "bulk_current")
+
 
 def bias_points(vdd: float, step: float = BIAS_STEP) -> list[float]:
     count = int(round(vdd / step)) + 1
@@ -62,7 +66,7 @@ def admittance_capacitance(
     The largest over the pin's sensitising side states is kept, as `pin_capacitance` does.
     """
     biases = bias_points(context.corner.vdd)
-    figures = tuple(f"capacitance_{k}" for k in range(len(biases)))
+    figures = tuple(f"{CAPACITANCE}_{k}" for k in range(len(biases)))
     jobs, pins = [], []
 
     # one bias sweep per side state
@@ -72,6 +76,7 @@ def admittance_capacitance(
                 **pin_params(context, pin, side, load),
                 "biases": biases,
                 "frequency": frequency,
+                "names": spelled((CAPACITANCE,)),
             }
             jobs.append(Job("pin_admittance.sp", params, figures, label=f"{context.cell}-{pin}-admittance", windowed=False))
             pins.append(pin)
@@ -143,11 +148,12 @@ def off_current(context: Context, device: Device) -> float:
         "fins": device.fins,
         "drain_level": vdd if n_type else 0.0,
         "source_level": 0.0 if n_type else vdd,
+        "names": spelled(DEVICE_CURRENTS),
     }
-    names = ("drain_current", "gate_current", "source_current", "bulk_current")
-    job = Job("crosscheck_device_leakage.sp", params, names, label=f"{device.model}-off", windowed=False)
+    job = Job("crosscheck_device_leakage.sp", params, DEVICE_CURRENTS, label=f"{device.model}-off", windowed=False)
     (found,) = context.run([job], f"{device.model} off current")
-    return found["drain_current"] if n_type else found["source_current"] + found["bulk_current"]
+    drain, _, source, bulk = (found[name] for name in DEVICE_CURRENTS)
+    return drain if n_type else source + bulk
 
 
 def parallel_off_current(context: Context, rail: str) -> tuple[int, float]:
@@ -165,7 +171,7 @@ def parallel_off_current(context: Context, rail: str) -> tuple[int, float]:
 
 
 @dataclass(frozen=True)
-class Transition:
+class TransitionEnergy:
     """Energies of one simulated transition in joules."""
 
     output_edge: str
@@ -179,7 +185,7 @@ class Transition:
         return self.internal / self.load
 
 
-def plausible_internal_energy(transition: Transition) -> bool:
+def plausible_internal_energy(transition: TransitionEnergy) -> bool:
     """Whether the internal energy is a small share of C VDD^2, and positive where the load charges.
 
     On the falling output the input's coupling to VDD hands charge back to the supply, so a fast
@@ -193,14 +199,15 @@ def plausible_internal_energy(transition: Transition) -> bool:
 
 def transition_energy(
     context: Context, arc: logic.Arc, input_edge: str, slew: float, load: float, power: dict
-) -> Transition:
+) -> TransitionEnergy:
     """Supply, leakage, load and internal energy of one transition, from the characterisation's own run.
 
     `power` is the supply power per input state from `static_states`.
     """
     store = TransitionStore(context, [arc])
     store.fill([slew], [load], "transition energy")
-    _, _, charge, window = store.values[(arc, input_edge, slew, load)]
+    measured = store.values[(arc, input_edge, slew, load)]
+    charge, window = measured.charge, measured.window
 
     # leakage either side of the input crossing
     output_edge = arc.output_edge(input_edge)
@@ -213,7 +220,7 @@ def transition_energy(
     vdd = context.corner.vdd
     capacitance = load * context.capacitance
     internal = internal_energy(charge, window, crossing, before, after, capacitance, vdd, output_edge)
-    return Transition(
+    return TransitionEnergy(
         output_edge=output_edge,
         supply=vdd * charge,
         leakage=before * crossing + after * (window - crossing),

@@ -10,9 +10,10 @@ RAMP_START = 10.0  # Liberty time units before the input ramp begins
 WINDOW_MULTIPLE = 3.0
 WINDOW_MARGIN = 20.0
 
-# signoff's arc bound (arc_error_pct, arc_error_ps)
-ARC_PERCENT = 5.0
-ARC_PS = 2.0
+# The specification's bound for delay and slew against direct transistor-level runs, 5 % or
+# 2 ps, whichever is larger
+BOUND_PERCENT = 5.0
+BOUND_PS = 2.0
 INDEX_DIGITS = 9
 
 

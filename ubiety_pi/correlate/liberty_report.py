@@ -14,7 +14,7 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..characterise.tables import ARC_PERCENT, ARC_PS, allowed_error
+from ..characterise.tables import BOUND_PERCENT, BOUND_PS, allowed_error
 from ..provenance import commit, described
 
 ARC_ITEM = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<quantity>delay|slew)/(?P<arc>[^/]+)/(?P<edge>rise|fall)(?P<between>/between)?$")
@@ -46,8 +46,8 @@ class ArcError:
 
     @property
     def share_of_bound(self) -> float:
-        """Error as a share of signoff's bound, 5 % or 2 ps, whichever is looser."""
-        return abs(self.error_ps) / allowed_error(self.ngspice_ps, ARC_PERCENT, ARC_PS)
+        """Error as a share of the specification's bound, 5 % or 2 ps, whichever is looser."""
+        return abs(self.error_ps) / allowed_error(self.ngspice_ps, BOUND_PERCENT, BOUND_PS)
 
 
 def _load(path: Path) -> dict:

@@ -72,7 +72,7 @@ def write_library(name: str, cells: list[dict], conventions: Conventions, comman
         f"    voltage : {_number(vdd)};",
         "  }",
         f"  default_operating_conditions : PVT_{_number(vdd).replace('.', 'P')}V_{_number(temperature)}C;",
-        "  default_max_transition : 320;",
+        f"  default_max_transition : {_number(max(cell['index_1'][-1] for cell in cells))};",
         "  default_fanout_load : 1;",
         "  default_cell_leakage_power : 0;",
         "  default_output_pin_cap : 0;",

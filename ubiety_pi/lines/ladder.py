@@ -108,6 +108,7 @@ def ladder_job(case: BusCase, mode: str, segments: int) -> Job:
         "stop": case.window,
         "maximum_step": maximum_step,
         "table": TABLE_FILE,
+        "columns": COLUMNS,
     }
     table = Table(TABLE_FILE, COLUMNS, TABLE_STEPS + 1)
     return Job("coupled_ladder.sp", params, (), label=f"{case.name}-{mode}-{segments}", windowed=False, table=table)

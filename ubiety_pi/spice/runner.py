@@ -82,6 +82,15 @@ class Job:
         return _environment.get_template(self.template).render(**values)
 
 
+def spelled(names) -> dict[str, str]:
+    """Figure names for a template, which writes each as names.NAME.
+
+    The Python side keeps the only spelling, and a name that the template asks for and the
+    Python side lacks stops the deck when it is rendered, not after ngspice has run.
+    """
+    return {name: name for name in names}
+
+
 def spiceinit(osdi: Path | None) -> str:
     model = f"osdi {osdi}\n" if osdi else ""
     return model + "set num_threads=1\n"

@@ -28,10 +28,10 @@ ccoupling{{ index }} {{ node(0, index) }} {{ node(1, index) }} {{ share * coupli
 * only the nodes written; ngspice otherwise keeps every node of every step, 0.8 GB at 640 segments
 save far0 far1 near0 near1
 tran {{ step }} {{ stop }} 0 {{ maximum_step }}
-linearize v(far0) v(far1) v(near0) v(near1)
+linearize {{ columns | join(" ") }}
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata {{ table }} v(far0) v(far1) v(near0) v(near1)
+wrdata {{ table }} {{ columns | join(" ") }}
 .endc
 .end

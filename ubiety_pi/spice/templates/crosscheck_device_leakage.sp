@@ -9,10 +9,10 @@ Noff drain gate source bulk {{ model }} L={{ length }} nfin={{ fins }}
 
 .control
 op
-let drain_current = -i(vdrain)
-let gate_current = -i(vgate)
-let source_current = -i(vsource)
-let bulk_current = -i(vbulk)
-print drain_current gate_current source_current bulk_current
+let {{ names.drain_current }} = -i(vdrain)
+let {{ names.gate_current }} = -i(vgate)
+let {{ names.source_current }} = -i(vsource)
+let {{ names.bulk_current }} = -i(vbulk)
+print {{ names | join(" ") }}
 .endc
 .end

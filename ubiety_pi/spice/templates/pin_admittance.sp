@@ -13,8 +13,8 @@ cload_{{ name }} {{ name }} 0 {{ load }}
 {% for bias in biases %}
 alter vin dc = {{ bias }}
 ac lin 1 {{ frequency }} {{ frequency }}
-let capacitance_{{ loop.index0 }} = -imag(i(vin)) / (2 * pi * {{ frequency }})
-print capacitance_{{ loop.index0 }}
+let {{ names.capacitance }}_{{ loop.index0 }} = -imag(i(vin)) / (2 * pi * {{ frequency }})
+print {{ names.capacitance }}_{{ loop.index0 }}
 destroy all
 {% endfor %}
 .endc

@@ -12,7 +12,7 @@ cload_{{ name }} {{ name }} 0 {{ load }}
 .control
 tran {{ step }} {{ stop * window_scale }}
 meas tran qpin integ i(vin) from=0 to={{ stop * window_scale }}
-let pin_charge = -qpin
-print pin_charge
+let {{ names.pin_charge }} = -qpin
+print {{ names.pin_charge }}
 .endc
 .end

@@ -12,10 +12,10 @@ alter v{{ pin }} = {{ state[pin] }}
 {% endfor %}
 op
 {% for pin in outputs %}
-let level_{{ loop.index0 }}_{{ state.index }} = v({{ pin }})
+let {{ names.level }}_{{ loop.index0 }}_{{ state.index }} = v({{ pin }})
 {% endfor %}
-let supply_{{ state.index }} = -i(vdd)
-print {% for pin in outputs %}level_{{ loop.index0 }}_{{ state.index }} {% endfor %}supply_{{ state.index }}
+let {{ names.supply }}_{{ state.index }} = -i(vdd)
+print {% for pin in outputs %}{{ names.level }}_{{ loop.index0 }}_{{ state.index }} {% endfor %}{{ names.supply }}_{{ state.index }}
 destroy all
 {% endfor %}
 .endc

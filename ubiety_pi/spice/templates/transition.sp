@@ -19,13 +19,15 @@ meas tran tlast when v({{ output }})={{ last_level }} {{ output_edge }}=1
 meas tran qsupply integ i(vdd) from=0 to={{ point.stop * window_scale }}
 meas tran vstart find v({{ output }}) at=0
 meas tran vend find v({{ output }}) at={{ 0.999 * point.stop * window_scale }}
-let delay_{{ loop.index0 }} = tout - tin
-let slew_{{ loop.index0 }} = tlast - tfirst
-let charge_{{ loop.index0 }} = -qsupply
-let window_{{ loop.index0 }} = {{ point.stop * window_scale }}
-let start_{{ loop.index0 }} = vstart
-let end_{{ loop.index0 }} = vend
-print delay_{{ loop.index0 }} slew_{{ loop.index0 }} charge_{{ loop.index0 }} window_{{ loop.index0 }} start_{{ loop.index0 }} end_{{ loop.index0 }}
+{% set index = loop.index0 %}
+let {{ names.delay }}_{{ index }} = tout - tin
+let {{ names.slew }}_{{ index }} = tlast - tfirst
+let {{ names.charge }}_{{ index }} = -qsupply
+let {{ names.window }}_{{ index }} = {{ point.stop * window_scale }}
+let {{ names.start }}_{{ index }} = vstart
+let {{ names.end }}_{{ index }} = vend
+print {% for name in names %}{{ name }}_{{ index }}{{ " " if not loop.last }}{% endfor %}
+
 destroy all
 {% endfor %}
 .endc

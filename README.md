@@ -38,7 +38,8 @@ side states.
 Delay and slew are measured with a straight input ramp whose 10 to 90 percent time is the table's
 input transition. The grid starts from the kit's grid for the cell. Every cell midpoint of the grid
 is simulated, and the row and column through a midpoint are added wherever bilinear
-interpolation misses it by more than half of `signoff`'s arc bound (5 % or 2 ps). The tables
+interpolation misses it by more than half of the specification's bound for delay and slew
+against transistor-level runs (5 % or 2 ps, whichever is larger). The tables
 judged are the groups as written, so an unconditional group is judged on its slowest side state,
 crease included. A cell whose written groups still miss a midpoint by more than the whole bound
 after refinement is left out of that corner's library, and `ubiety-pi characterise` prints the
@@ -47,6 +48,10 @@ ramp is written as ten straight pieces, because ngspice lands a step on each cor
 and a long window's step could otherwise cross the ramp in two or three steps. Internal energy
 is the charge drawn from VDD times VDD, less leakage, and less C VDD^2 of the load on a rising
 output.
+
+Each library's `default_max_transition` is the largest input transition that it was
+characterised at, the last `index_1` value over its tables, so that `sta` reports a slew beyond
+it instead of extrapolating in silence.
 
 ## Coupled lines
 
