@@ -174,7 +174,7 @@ class CreasedStore(AnalyticStore):
     def fill(self, slews, loads, title):
         for arc, edge, slew, load in itertools.product(self.arcs, cell.EDGES, slews, loads):
             delay = 100.0 + slew if dict(arc.side)["B"] == 0 else 130.0
-            self.values[(arc, edge, slew, load)] = (delay, 10.0, 0.0, 0.0)
+            self.values[(arc, edge, slew, load)] = cell.Transition(delay=delay, slew=10.0, charge=0.0, window=0.0)
 
 
 def test_refine_judges_the_slowest_side_state_as_written():

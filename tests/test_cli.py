@@ -28,7 +28,7 @@ class FakeKit:
 
 
 def fake_model(cell, corner, build, jobs, kit):
-    return {"cell": cell, "index_1": [1.0], "index_2": [1.0], "between_points": {"ratio": 0.1, "rounds": 0}}
+    return {"cell": cell, "index_1": [1.0], "index_2": [1.0], "between_points": {"ratio": 0.1, "rounds": 0}, "left_out": []}
 
 
 def run_command(arguments, cwd, env=None):
