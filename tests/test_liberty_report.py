@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ubiety_pi.correlate.liberty_report import ArcError, ReportError, _worst, arc_errors, kit_medians, render
+from ubiety_pi.correlate.liberty_report import ArcError, ReportError, _worst, arc_errors, kit_medians, render, step_study
 
 CASE = Path(__file__).parent / "cases" / "signoff_report"
 INVERTER = "INVx8_ASAP7_75t_SL"
@@ -197,3 +197,32 @@ def test_median_agreement_either_side_of_rounding_allowance(tmp_path, shift, sto
             render(path, "abc1234")
     else:
         render(path, "abc1234")
+
+
+def test_step_study_gives_cost_against_old_rule():
+    lines = step_study(CASE / "step_study.json", "transition/20")
+
+    assert "| transition/20 | 0.200 | 0.40 | 0.80 | INVx8_ASAP7_75t_SL/tt/A->Y/rise/320/5.76 slew | +0.0500 ps |" in lines
+    assert "| stop/1000 | 0.500 | 1.00 | 0.25 | INVx8_ASAP7_75t_SL/tt/A->Y/fall/5/368.64 delay | -0.0335 ps |" in lines
+    assert any("The transition decks use transition/20." in line for line in lines)
+
+
+def test_step_study_must_hold_rule_in_use():
+    with pytest.raises(ReportError, match="rule in use"):
+        step_study(CASE / "step_study.json", "transition/40")
+
+
+@pytest.mark.parametrize("change", [lambda r: r.pop("rules"), lambda r: r["rules"].pop(0), lambda r: r.update(points="x")])
+def test_garbled_step_study_stops(tmp_path, change):
+    record = json.loads((CASE / "step_study.json").read_text())
+    change(record)
+    path = tmp_path / "step_study.json"
+    path.write_text(json.dumps(record))
+
+    with pytest.raises(ReportError, match="not a step study record"):
+        step_study(path, "transition/20")
+
+
+def test_missing_step_study(tmp_path):
+    with pytest.raises(ReportError, match="missing"):
+        step_study(tmp_path / "step_study.json", "transition/20")

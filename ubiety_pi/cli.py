@@ -98,6 +98,7 @@ def main(argv: list[str] | None = None) -> int:
     report = commands.add_parser("report-liberty", help="write reports/liberty.md from signoff's report.json")
     report.add_argument("report_json")
     report.add_argument("output")
+    report.add_argument("--steps", default="reports/step_study.json", help="record of scripts/step_study.py")
     report.set_defaults(handler=_report_liberty)
 
     lines = commands.add_parser("report-lines", help="write reports/lines.md from the lines bench's build/xtalk records")
@@ -138,7 +139,7 @@ def _pending(arguments: list[str]) -> int:
 def _report_liberty(arguments) -> int:
     from .correlate import liberty_report
 
-    return liberty_report.main(Path(arguments.report_json), Path(arguments.output))
+    return liberty_report.main(Path(arguments.report_json), Path(arguments.output), Path(arguments.steps))
 
 
 def _map(arguments) -> int:

@@ -42,6 +42,7 @@ STEPS_PER_WINDOW = 1000
 # on "timestep too small" at a 5.1 ps step. With ten pieces its delay and slew come within
 # 0.001 % of a run whose step is held to 1 ps.
 RAMP_PIECES = 10
+
 SUPPLY_PINS = ("VDD", "VSS")
 
 EDGES = ("rise", "fall")
@@ -162,12 +163,23 @@ class Transition(NamedTuple):
 TRANSITION_FIGURES = (*Transition._fields, "start", "end")
 
 
+def window_step(stop: float, transition: float, fastest: float, unit: float) -> float:
+    """Print step of a transition run in seconds, which also caps ngspice's own step.
+
+    A step rule is given the stop time, the kit's output transition at the point and at the
+    same input slew and the smallest load of its grid, all in Liberty time units, and the size
+    of that unit. reports/liberty.md gives the study that kept this rule.
+    """
+    return stop * unit / STEPS_PER_WINDOW
+
+
 class TransitionStore:
     """Simulated delay, slew and supply charge per arc, input edge, input slew and load."""
 
-    def __init__(self, context: Context, arcs: list[logic.Arc]):
+    def __init__(self, context: Context, arcs: list[logic.Arc], step_rule=window_step):
         self.context = context
         self.arcs = arcs
+        self.step_rule = step_rule
         self.values: dict[tuple, Transition] = {}
         self.kit_tables = context.kit.tables(context.cell, context.corner.name)
 
@@ -180,6 +192,12 @@ class TransitionStore:
         transition = max(interpolate(*t, slew, load) for t in slew_tables)
         return delay, transition
 
+    def _smallest_load(self, arc: logic.Arc, output_edge: str) -> float:
+        tables = self.kit_tables.get((arc.output, arc.related, f"{output_edge}_transition")) or []
+        if not tables:
+            raise KitError(f"{self.context.cell}: the kit has no {output_edge} table for {arc.related} to {arc.output}")
+        return min(float(index_2[0]) for _, index_2, _ in tables)
+
     def job(self, arc: logic.Arc, input_edge: str, slew: float, loads: list[float]) -> Job:
         context = self.context
         vdd = context.corner.vdd
@@ -187,6 +205,7 @@ class TransitionStore:
         output_edge = arc.output_edge(input_edge)
         full = context.full_ramp(slew)
         points = []
+        _, fastest = self._estimate(arc, output_edge, slew, self._smallest_load(arc, output_edge))
         for load in loads:
             delay, transition = self._estimate(arc, output_edge, slew, load)
             stop = stop_time(full, delay, transition)
@@ -195,7 +214,7 @@ class TransitionStore:
                     "label": f"{load:g}",
                     "load": load * context.capacitance,
                     "stop": stop * context.time,
-                    "step": stop * context.time / STEPS_PER_WINDOW,
+                    "step": self.step_rule(stop, transition, fastest, context.time),
                 }
             )
         low, high = conventions.slew_lower_rise / 100 * vdd, conventions.slew_upper_rise / 100 * vdd

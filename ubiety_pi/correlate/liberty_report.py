@@ -14,6 +14,7 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..characterise.cell import STEPS_PER_WINDOW
 from ..characterise.tables import BOUND_PERCENT, BOUND_PS, allowed_error
 from ..provenance import commit, described
 
@@ -131,7 +132,52 @@ def _worst(errors: list[ArcError]) -> str:
     return f"{worst.error_pct:+.2f} % ({worst.error_ps:+.2f} ps)"
 
 
-def render(report_path: Path, commit: str) -> str:
+def step_study(path: Path, in_use: str) -> list[str]:
+    """The section on the transition decks' time step, from the record of scripts/step_study.py."""
+    if not path.exists():
+        raise ReportError(f"{path} is missing")
+    try:
+        record = json.loads(path.read_text())
+        baseline = next(rule for rule in record["rules"] if rule["rule"] == "stop/1000")
+        rows = [
+            (
+                rule["rule"],
+                float(rule["core_seconds_per_point"]),
+                float(rule["share"]),
+                rule["point"],
+                rule["quantity"],
+                float(rule["error_ps"]),
+            )
+            for rule in record["rules"]
+        ]
+        bound, points, reference = record["bound"], int(record["points"]), record["reference"]
+        reference_cost = float(record["reference_core_seconds_per_point"])
+    except (ValueError, KeyError, TypeError, StopIteration) as error:
+        raise ReportError(f"{path}: not a step study record ({error!r})") from error
+    if in_use not in {row[0] for row in rows}:
+        raise ReportError(f"{path} does not hold the rule in use, {in_use}")
+    made = record.get("commit") or "an unknown commit"
+    lines = [
+        "",
+        "## Time step of the transition decks",
+        "",
+        f"`scripts/step_study.py` at commit {described(made)} ran {points} points under each rule and under "
+        f"{reference}: the first arc of each output of every cell, at the smallest and largest input slew and "
+        "load of the kit's grid, both input edges, at every corner. A rule passes where every delay and slew "
+        f"is within {bound['percent']:g} % or {bound['ps']:g} ps, whichever is larger, of {reference}; the share "
+        f"is the worst error over that allowance. The transition decks use {in_use}. The rules were run one "
+        f"after another in one run, and {reference} took {reference_cost:.3f} core-seconds per point.",
+        "",
+        "| rule | core-s per point | cost against stop/1000 | worst share | at | error |",
+        "|---|---|---|---|---|---|",
+    ]
+    for rule, cost, share, point, quantity, error in rows:
+        ratio = cost / float(baseline["core_seconds_per_point"])
+        lines.append(f"| {rule} | {cost:.3f} | {ratio:.2f} | {share:.2f} | {point} {quantity} | {error:+.4f} ps |")
+    return lines
+
+
+def render(report_path: Path, commit: str, steps: Path | None = None) -> str:
     report = _load(report_path)
     errors = arc_errors(report)
     corners = sorted({corner for _, corner, _ in errors}, key=lambda c: (CORNER_ORDER.get(c, len(CORNER_ORDER)), c))
@@ -179,11 +225,13 @@ def render(report_path: Path, commit: str) -> str:
                 f"| {cell} | {corner} | {median:.2f} % | {_worst(errors[(cell, corner, False)])} "
                 f"| {_worst(errors[(cell, corner, True)])} |"
             )
+    if steps is not None:
+        lines += step_study(steps, f"stop/{STEPS_PER_WINDOW}")
     return "\n".join(lines) + "\n"
 
 
-def main(report_path: Path, output: Path) -> int:
-    text = render(report_path, _commit(Path.cwd()))
+def main(report_path: Path, output: Path, steps: Path) -> int:
+    text = render(report_path, _commit(Path.cwd()), steps)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
     print(f"wrote {output}")

@@ -10,7 +10,8 @@ ngspice (see `doc/` and `signoff/pending` for what is not built yet).
 ## Design
 
 The kit is read where it is installed (`$PDK_ROOT/asap7` and `$FLOW_HOME/platforms/asap7`).
-Nothing from it is copied here.
+Nothing from it is copied here. Both variables must be set, and `ubiety-pi` stops with a one-line
+message that names a missing one, a missing kit folder or an unknown cell.
 
 | stage | module | what it does |
 |---|---|---|
