@@ -202,8 +202,8 @@ def test_median_agreement_either_side_of_rounding_allowance(tmp_path, shift, sto
 def test_step_study_gives_cost_against_old_rule():
     lines = step_study(CASE / "step_study.json", "transition/20")
 
-    assert "| transition/20 | 0.200 | 0.40 | 0.80 | INVx8_ASAP7_75t_SL/tt/A->Y/rise/320/5.76 slew | +0.0500 ps |" in lines
-    assert "| stop/1000 | 0.500 | 1.00 | 0.25 | INVx8_ASAP7_75t_SL/tt/A->Y/fall/5/368.64 delay | -0.0335 ps |" in lines
+    assert "| transition/20 | 0.200 | 0.40 | 1.60 | 3 | INVx8_ASAP7_75t_SL/tt/A->Y/rise/320/5.76 slew | +0.0800 ps |" in lines
+    assert "| stop/1000 | 0.500 | 1.00 | 0.25 | 0 | INVx8_ASAP7_75t_SL/tt/A->Y/fall/5/368.64 delay | -0.0335 ps |" in lines
     assert any("The transition decks use transition/20." in line for line in lines)
 
 

@@ -147,6 +147,7 @@ def step_study(path: Path, in_use: str) -> list[str]:
                 rule["point"],
                 rule["quantity"],
                 float(rule["error_ps"]),
+                int(rule["over"]),
             )
             for rule in record["rules"]
         ]
@@ -164,16 +165,19 @@ def step_study(path: Path, in_use: str) -> list[str]:
         f"`scripts/step_study.py` at commit {described(made)} ran {points} points under each rule and under "
         f"{reference}: the first arc of each output of every cell, at the smallest and largest input slew and "
         "load of the kit's grid, both input edges, at every corner. A rule passes where every delay and slew "
-        f"is within {bound['percent']:g} % or {bound['ps']:g} ps, whichever is larger, of {reference}; the share "
-        f"is the worst error over that allowance. The transition decks use {in_use}. The rules were run one "
-        f"after another in one run, and {reference} took {reference_cost:.3f} core-seconds per point.",
+        f"is within {bound['percent']:g} % or {bound['ps']:g} ps, whichever is larger, of {reference}. The share "
+        "is the worst error over that allowance, and the count is of delays and slews beyond it. The transition "
+        f"decks use {in_use}. The rules took turns on each cell and corner of one run, and {reference} took "
+        f"{reference_cost:.3f} core-seconds per point.",
         "",
-        "| rule | core-s per point | cost against stop/1000 | worst share | at | error |",
-        "|---|---|---|---|---|---|",
+        "| rule | core-s per point | cost against stop/1000 | worst share | beyond | at | error |",
+        "|---|---|---|---|---|---|---|",
     ]
-    for rule, cost, share, point, quantity, error in rows:
+    for rule, cost, share, point, quantity, error, over in rows:
         ratio = cost / float(baseline["core_seconds_per_point"])
-        lines.append(f"| {rule} | {cost:.3f} | {ratio:.2f} | {share:.2f} | {point} {quantity} | {error:+.4f} ps |")
+        lines.append(
+            f"| {rule} | {cost:.3f} | {ratio:.2f} | {share:.2f} | {over} | {point} {quantity} | {error:+.4f} ps |"
+        )
     return lines
 
 

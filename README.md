@@ -54,6 +54,14 @@ Each library's `default_max_transition` is the largest input transition that it 
 characterised at, the last `index_1` value over its tables, so that `sta` reports a slew beyond
 it instead of extrapolating in silence.
 
+A transition run prints every thousandth of its window, and that print step also caps
+ngspice's own step. A cap taken from the waveform was tried instead. `scripts/step_study.py`
+runs candidate rules beside a run at stop/4000 on the extreme slews and loads of every cell and
+corner, and writes `reports/step_study.json`, which `make report` puts into `reports/liberty.md`.
+No rule that kept every delay and slew within 0.1 % or 0.05 ps of stop/4000 cost less than
+0.95 of stop/1000, and a cap of a fortieth of the output transition, at half the cost, missed 24
+of 336 figures. The decks therefore keep stop/1000.
+
 ## Coupled lines
 
 A bus case is a pair of equal coupled lines with a linear driver behind each near end and a load
