@@ -1,6 +1,6 @@
 # Liberty against ngspice and the kit
 
-Made by `signoff run signoff/ubiety.toml` and `make report` at commit b769c9f, signoff 1.6c, verdict OPEN.
+Made by `signoff run signoff/ubiety.toml` and `make report` at commit 75eda0c, signoff 1.6c, verdict OPEN.
 
 The kit median is the median relative error of our delay and slew tables against the kit's at the kit's grid points. The arc errors are signoff's own ngspice runs against our tables, at the grid point and the point between grid points that signoff chose for each arc and edge; each is the item with the largest share of the bound of 5 % or 2 ps, taken against the slowest side state that signoff simulated for the group.
 
@@ -27,3 +27,15 @@ The kit median is the median relative error of our delay and slew tables against
 | XOR2xp5_ASAP7_75t_L | tt | 2.14 % | -0.51 % (-1.70 ps) | -1.43 % (-0.60 ps) |
 | XOR2xp5_ASAP7_75t_L | ss | 3.31 % | -1.14 % (-0.30 ps) | -2.03 % (-1.02 ps) |
 | XOR2xp5_ASAP7_75t_L | ff | 1.40 % | -0.70 % (-0.50 ps) | -0.83 % (-0.81 ps) |
+
+## Time step of the transition decks
+
+`scripts/step_study.py` at commit 97111f0 ran 168 points under each rule and under stop/4000: the first arc of each output of every cell, at the smallest and largest input slew and load of the kit's grid, both input edges, at every corner. A rule passes where every delay and slew is within 0.1 % or 0.05 ps, whichever is larger, of stop/4000. The share is the worst error over that allowance, and the count is of delays and slews beyond it. The transition decks use stop/1000. The rules took turns on each cell and corner of one run, and stop/4000 took 2.180 core-seconds per point.
+
+| rule | core-s per point | cost against stop/1000 | worst share | beyond | at | error |
+|---|---|---|---|---|---|---|
+| stop/1000 | 0.694 | 1.00 | 0.89 | 0 | XOR2xp5_ASAP7_75t_L/ff/A->Y/fall/320/0.36 slew | +0.0445 ps |
+| transition/40 | 0.350 | 0.51 | 3.74 | 24 | XOR2xp5_ASAP7_75t_L/ff/A->Y/fall/320/0.36 slew | +0.1870 ps |
+| transition/80 | 0.695 | 1.00 | 0.93 | 0 | XOR2xp5_ASAP7_75t_L/tt/A->Y/rise/5/23.04 delay | +0.1477 ps |
+| transition/120 | 0.711 | 1.02 | 0.49 | 0 | XOR2xp5_ASAP7_75t_L/ss/A->Y/rise/5/23.04 delay | +0.1222 ps |
+| max(stop/1000, fastest/80) | 0.662 | 0.95 | 0.85 | 0 | XOR2xp5_ASAP7_75t_L/ff/A->Y/fall/320/0.36 slew | +0.0423 ps |
