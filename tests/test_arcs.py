@@ -139,7 +139,7 @@ def test_between_point_either_side_of_bound(ratio):
     middle = plane(*MIDDLE)
     middle[1, 1] = middle[1, 1] / (1 - ratio * 0.05)
 
-    worst = cell.worst_between({"cell_rise": plane(*GRID)}, {"cell_rise": middle}, *GRID, *MIDDLE)
+    worst = cell.worst_miss(cell.midpoint_misses({"cell_rise": plane(*GRID)}, {"cell_rise": middle}, *GRID, *MIDDLE))
 
     assert worst["ratio"] == pytest.approx(ratio)
     assert (worst["slew"], worst["load"]) == (30.0, 3.0)
@@ -153,6 +153,6 @@ def test_between_point_worst_over_tables_in_either_order(order):
     middle = dict(zip(order, (first, second)))
     grid = {kind: plane(*GRID) for kind in order}
 
-    worst = cell.worst_between(grid, middle, *GRID, *MIDDLE)
+    worst = cell.worst_miss(cell.midpoint_misses(grid, middle, *GRID, *MIDDLE))
 
     assert (worst["table"], worst["slew"], worst["load"]) == (order[1], 30.0, 1.5)

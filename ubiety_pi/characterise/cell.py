@@ -315,23 +315,19 @@ def refine(store: TransitionStore, slews: list[float], loads: list[float]) -> tu
         store.fill(slews, loads, f"grid {len(slews)}x{len(loads)}")
         middle_slews, middle_loads = midpoints(slews), midpoints(loads)
         store.fill(middle_slews, middle_loads, "midpoints")
-        worst = {"ratio": 0.0}
         add_slews, add_loads = set(), set()
+        groups = {}
         grid_groups = written_groups(store, slews, loads)
         middle_groups = written_groups(store, middle_slews, middle_loads)
         for (name, grid), (_, middle) in zip(grid_groups, middle_groups):
-            for kind, simulated in sorted(middle.items()):
-                for i, s in enumerate(middle_slews):
-                    for j, c in enumerate(middle_loads):
-                        estimate = interpolate(slews, loads, grid[kind], s, c)
-                        value = float(simulated[i][j])
-                        ratio = abs(estimate - value) / allowed_error(value, BOUND_PERCENT, BOUND_PS)
-                        if ratio > worst["ratio"]:
-                            worst = {"ratio": ratio, "group": name, "table": kind, "slew": s, "load": c}
-                            worst.update(simulated=value, interpolated=estimate)
-                        if ratio > REFINE_SHARE:
-                            add_slews.add(s)
-                            add_loads.add(c)
+            misses = list(midpoint_misses(grid, middle, slews, loads, middle_slews, middle_loads))
+            for miss in misses:
+                if miss["ratio"] > REFINE_SHARE:
+                    add_slews.add(miss["slew"])
+                    add_loads.add(miss["load"])
+            groups[name] = worst_miss(misses)
+        worst = worst_miss({"group": name, **miss} for name, miss in groups.items())
+        worst["groups"] = groups
         if not add_slews or rounds == REFINE_ROUNDS:
             worst["rounds"] = rounds
             return slews, loads, worst
@@ -456,19 +452,19 @@ def timing_arcs(arcs: list[logic.Arc], outputs: list[str], inputs: list[str], ar
     return timing
 
 
-def worst_between(tables: dict, middle: dict, slews, loads, middle_slews, middle_loads) -> dict:
-    """Largest share of the bound by which a group's grid tables miss its simulated midpoints."""
-    worst = {"ratio": 0.0}
+def midpoint_misses(tables: dict, middle: dict, slews, loads, middle_slews, middle_loads):
+    """Each simulated midpoint of a group, with the share of the bound by which its grid tables miss it."""
     for kind, simulated in sorted(middle.items()):
         for i, s in enumerate(middle_slews):
             for j, c in enumerate(middle_loads):
                 estimate = interpolate(slews, loads, tables[kind], s, c)
                 value = float(simulated[i][j])
                 ratio = abs(estimate - value) / allowed_error(value, BOUND_PERCENT, BOUND_PS)
-                if ratio > worst["ratio"]:
-                    worst = {"ratio": ratio, "table": kind, "slew": s, "load": c}
-                    worst.update(simulated=value, interpolated=estimate)
-    return worst
+                yield {"ratio": ratio, "table": kind, "slew": s, "load": c, "simulated": value, "interpolated": estimate}
+
+
+def worst_miss(misses) -> dict:
+    return max(misses, key=lambda miss: miss["ratio"], default={"ratio": 0.0})
 
 
 def characterise(cell: str, corner_name: str, root: Path, workers: int | None = None, kit: Kit | None = None) -> dict:
@@ -514,14 +510,13 @@ def characterise(cell: str, corner_name: str, root: Path, workers: int | None = 
 
     timing = timing_arcs(arcs, context.outputs, context.inputs, arc_tables)
 
-    # each written group against its own simulated midpoints
-    middle_slews, middle_loads = midpoints(slews), midpoints(loads)
-    middles = written_groups(store, middle_slews, middle_loads)
+    # groups that still miss a midpoint after refinement
+    misses = between.pop("groups")
     kept, left_out = [], []
-    for group, (name, middle) in zip(timing, middles):
-        worst = worst_between(group["tables"], middle, slews, loads, middle_slews, middle_loads)
-        if worst["ratio"] > 1.0:
-            left_out.append({"group": name, **worst})
+    for group in timing:
+        miss = misses[group_name(group)]
+        if miss["ratio"] > 1.0:
+            left_out.append({"group": group_name(group), **miss})
         else:
             kept.append(group)
 
