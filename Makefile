@@ -9,8 +9,10 @@ SAMPLE := INVx8_ASAP7_75t_SL XOR2xp5_ASAP7_75t_L
 # FAx1_ASAP7_75t_R misses its midpoints at tt and ss, and at ff its transitions that start with
 # A, B and CI high find no operating point; signoff/pending gives the figures
 LEAVE_OUT := FAx1_ASAP7_75t_R/tt FAx1_ASAP7_75t_R/ss FAx1_ASAP7_75t_R/ff
+# FAx1_ASAP7_75t_R at ff: its transistor-level references from the all-high state find no operating point
+DRIVERS_LEAVE_OUT := FAx1_ASAP7_75t_R/ff
 
-.PHONY: run test report report-lines
+.PHONY: run drivers test report report-lines report-drivers
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -21,12 +23,21 @@ run: $(VENV)/installed
 	$(BIN)/ubiety-pi characterise --cells $(CELLS) --corners $(CORNERS) \
 		--library liberty/ubiety --sample $(SAMPLE) --sample-library liberty/sample/ubiety_sample \
 		--leave-out $(LEAVE_OUT)
+	$(MAKE) drivers
+
+# fitted drivers of every arc at every corner, and reports/drivers.md from them
+drivers: $(VENV)/installed
+	$(BIN)/ubiety-pi drivers --cells $(CELLS) --corners $(CORNERS) --out build/drivers \
+		--leave-out $(DRIVERS_LEAVE_OUT)
+	$(MAKE) report-drivers
 
 # each stage prints its wall and core time
 test: $(VENV)/installed
 	@echo "=== stage pytest"; time $(BIN)/pytest -q
 	@echo "=== stage sample rebuild"; \
 		time $(BIN)/ubiety-pi characterise --cells $(SAMPLE) --corners $(CORNERS) --library build/lib/ubiety_sample
+	@echo "=== stage drivers"; time $(BIN)/ubiety-pi drivers --cells $(SAMPLE) --corners $(CORNERS) \
+		--out build/drivers-sample && $(BIN)/ubiety-pi report-drivers build/drivers-sample build/reports/drivers.md
 	@echo "=== stage mapping"; time $(BIN)/ubiety-pi map --designs tests/cases/mapping/designs.list \
 		--liberty $(foreach corner,$(CORNERS),liberty/ubiety_$(corner).lib)
 	@echo "=== stage signoff"; time signoff run signoff/ubiety.toml
@@ -34,6 +45,9 @@ test: $(VENV)/installed
 
 report: $(VENV)/installed
 	$(BIN)/ubiety-pi report-liberty build/signoff/ubiety/report.json reports/liberty.md
+
+report-drivers: $(VENV)/installed
+	$(BIN)/ubiety-pi report-drivers build/drivers reports/drivers.md
 
 report-lines: $(VENV)/installed
 	$(BIN)/ubiety-pi report-lines build/xtalk reports/lines.md

@@ -100,3 +100,23 @@ def test_entry_point_runs(tmp_path):
 
     assert done.returncode == 0
     assert "usage" in done.stdout
+
+
+def drivers_arguments(folder, cell=CELL, *more):
+    return ["drivers", "--cells", cell, "--corners", "tt", "--build", str(folder / "build"), "--out", str(folder / "drivers"), *more]
+
+
+def test_drivers_refuse_an_unknown_cell_in_one_line(tmp_path):
+    done = run_command(drivers_arguments(tmp_path, UNKNOWN_CELL), tmp_path)
+
+    assert done.returncode == 1
+    assert len(done.stderr.splitlines()) == 1
+    assert UNKNOWN_CELL in done.stderr and "Traceback" not in done.stderr
+    assert not (tmp_path / "drivers").exists()
+
+
+def test_drivers_refuse_a_leave_out_that_names_nothing_fitted(tmp_path):
+    done = run_command(drivers_arguments(tmp_path, CELL, "--leave-out", f"{CELL}/ss"), tmp_path)
+
+    assert done.returncode != 0
+    assert f"{CELL}/ss" in done.stderr

@@ -109,3 +109,34 @@ def test_window_covers_largest_slow_point(slow_corner, input_edge):
     output_edge = job.params["output_edge"]
     tenth = measured["tfirst"] if output_edge == "rise" else measured["tlast"]
     assert job.params["ramp"][0][0] < tenth < figures["window_0"]
+
+
+
+STEPPING_FAILED = [
+    "Note: Starting dynamic gmin stepping",
+    "Warning: Dynamic gmin stepping failed",
+    "Note: Starting true gmin stepping",
+    "Warning: True gmin stepping failed",
+    "Note: Starting source stepping",
+]
+
+
+@pytest.mark.parametrize(
+    "ending",
+    [
+        ["Note: Source stepping completed"],
+        ["Warning: source stepping failed", "Note: Transient op started", "Note: Transient op finished successfully"],
+    ],
+)
+def test_stepping_warnings_are_dropped_once_a_later_step_finishes(ending):
+    lines = STEPPING_FAILED + ending + ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"]
+    assert runner.error_lines("\n".join(lines)) == []
+
+
+def test_stepping_warnings_without_recovery_void_the_run():
+    lines = ["Note: Source stepping completed"] + STEPPING_FAILED + ["Warning: source stepping failed"]
+    assert runner.error_lines("\n".join(lines)) == [
+        "Warning: Dynamic gmin stepping failed",
+        "Warning: True gmin stepping failed",
+        "Warning: source stepping failed",
+    ]

@@ -74,6 +74,55 @@ def _characterise(arguments) -> int:
     return 0
 
 
+def _drivers(arguments) -> int:
+    import time
+
+    from .drivers.model import characterise_drivers
+    from .provenance import commit
+
+    kit = Kit()
+    named = {f"{cell}/{corner}" for cell in arguments.cells for corner in arguments.corners}
+    unknown = sorted(set(arguments.leave_out) - named)
+    if unknown:
+        raise SystemExit(f"--leave-out names no cell and corner being fitted: {', '.join(unknown)}")
+    out = Path(arguments.out)
+    started, wall = core_seconds(), time.time()
+    record = {
+        "command": "ubiety-pi " + " ".join(shlex.quote(a) for a in sys.argv[1:]),
+        "commit": commit(),
+        "left_out": sorted(arguments.leave_out),
+        "cells": {},
+    }
+    for corner in arguments.corners:
+        for cell in arguments.cells:
+            if f"{cell}/{corner}" in arguments.leave_out:
+                print(f"{cell} {corner}: left out by --leave-out, not fitted")
+                continue
+            cell_started = core_seconds()
+            model = characterise_drivers(cell, corner, Path(arguments.build), arguments.jobs, kit)
+            folder = out / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / f"{cell}.json").write_text(json.dumps(model, indent=1))
+            record["cells"][f"{cell}/{corner}"] = {"core_seconds": core_seconds() - cell_started, "wall_seconds": model["seconds"]}
+            worst = max((point for arc in model["arcs"] for point in arc["lumped"]), key=_lumped_share)
+            print(
+                f"{cell} {corner}: {len(model['arcs'])} arcs fitted, {len(model['rejected'])} rejected, worst lumped-load "
+                f"share {_lumped_share(worst):.2f} ({worst['input_edge']} input, slew {worst['slew']:g}, load {worst['load']:g})"
+            )
+            for rejected in model["rejected"]:
+                print(f"{cell} {corner}: {rejected['arc']} rejected, {rejected['reason']}")
+    record["wall_seconds"] = time.time() - wall
+    record["core_seconds"] = core_seconds() - started
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "run.json").write_text(json.dumps(record, indent=1))
+    print(f"driver fitting: {record['wall_seconds']:.0f} s wall, {record['core_seconds']:.0f} s core-time")
+    return 0
+
+
+def _lumped_share(point: dict) -> float:
+    return max(point["delay_share"], point["transition_share"])
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="ubiety-pi")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -91,6 +140,15 @@ def main(argv: list[str] | None = None) -> int:
     )
     characterise.set_defaults(handler=_characterise)
 
+    drivers = commands.add_parser("drivers", help="fit the output stage of every arc and write build/drivers/CORNER/CELL.json")
+    drivers.add_argument("--cells", nargs="+", required=True)
+    drivers.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
+    drivers.add_argument("--build", default="build")
+    drivers.add_argument("--out", default="build/drivers")
+    drivers.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
+    drivers.add_argument("--leave-out", nargs="*", default=[], metavar="CELL/CORNER", help="not fitted at that corner")
+    drivers.set_defaults(handler=_drivers)
+
     pending = commands.add_parser("pending", help="print signoff/pending and refuse any accuracy figure on it")
     pending.add_argument("arguments", nargs=argparse.REMAINDER)
     pending.set_defaults(handler=lambda a: _pending(a.arguments))
@@ -106,6 +164,11 @@ def main(argv: list[str] | None = None) -> int:
     lines.add_argument("output")
     lines.add_argument("--cases", default="tests/cases/buses/cases.list", help="committed case list giving the order")
     lines.set_defaults(handler=_report_lines)
+
+    drivers_report = commands.add_parser("report-drivers", help="write reports/drivers.md from build/drivers")
+    drivers_report.add_argument("records", help="folder of run.json and the CORNER/CELL.json records")
+    drivers_report.add_argument("output")
+    drivers_report.set_defaults(handler=_report_drivers)
 
     mapping = commands.add_parser("map", help="map designs onto each library with Yosys and prove them equal to the RTL")
     mapping.add_argument("--designs", required=True, help="list of Verilog files and top modules")
@@ -125,9 +188,11 @@ def _refusals() -> tuple[type[Exception], ...]:
     # The except clause calls this only once a handler has raised, so the reports and the
     # map command do not load the ngspice runner and jinja2 just to start.
     from .characterise.logic import LogicError
+    from .drivers.model import DriverError
+    from .drivers.stage import StageError
     from .spice.runner import SimulationError
 
-    return KitError, LogicError, SimulationError
+    return KitError, LogicError, SimulationError, DriverError, StageError
 
 
 def _pending(arguments: list[str]) -> int:
@@ -158,6 +223,12 @@ def _report_lines(arguments) -> int:
     from .correlate import lines_report
 
     return lines_report.main(Path(arguments.records), Path(arguments.output), Path(arguments.cases))
+
+
+def _report_drivers(arguments) -> int:
+    from .correlate import drivers_report
+
+    return drivers_report.main(Path(arguments.records), Path(arguments.output))
 
 
 if __name__ == "__main__":

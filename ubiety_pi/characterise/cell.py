@@ -183,7 +183,7 @@ class TransitionStore:
         self.values: dict[tuple, Transition] = {}
         self.kit_tables = context.kit.tables(context.cell, context.corner.name)
 
-    def _estimate(self, arc: logic.Arc, output_edge: str, slew: float, load: float) -> tuple[float, float]:
+    def estimate(self, arc: logic.Arc, output_edge: str, slew: float, load: float) -> tuple[float, float]:
         delay_tables = self.kit_tables.get((arc.output, arc.related, f"cell_{output_edge}"))
         slew_tables = self.kit_tables.get((arc.output, arc.related, f"{output_edge}_transition"))
         if not delay_tables or not slew_tables:
@@ -205,9 +205,9 @@ class TransitionStore:
         output_edge = arc.output_edge(input_edge)
         full = context.full_ramp(slew)
         points = []
-        _, fastest = self._estimate(arc, output_edge, slew, self._smallest_load(arc, output_edge))
+        _, fastest = self.estimate(arc, output_edge, slew, self._smallest_load(arc, output_edge))
         for load in loads:
-            delay, transition = self._estimate(arc, output_edge, slew, load)
+            delay, transition = self.estimate(arc, output_edge, slew, load)
             stop = stop_time(full, delay, transition)
             points.append(
                 {

@@ -38,20 +38,22 @@ _ERROR = re.compile(
     re.IGNORECASE,
 )
 _STEPPING = re.compile(r"^Warning: (Dynamic gmin|True gmin|source) stepping failed$")
-_RECOVERED = "Transient op finished successfully"
+_RECOVERED = re.compile(r"^Note: (Transient op finished successfully|(Dynamic gmin|True gmin|Source) stepping completed)$")
 
 
 @dataclass(frozen=True)
 class Table:
     """A waveform table that a deck writes with wrdata after linearize.
 
-    The deck sets wr_singlescale and wr_vecnames, so the file holds a header of time and the
-    columns, then one row per time step.
+    The deck sets wr_singlescale and wr_vecnames, so the file holds a header of the scale and
+    the columns, then one row per step. A transient's scale is time, which must rise; a DC
+    sweep's is ngspice's v-sweep, which restarts with each step of an outer sweep.
     """
 
     file: str
     columns: tuple[str, ...]
     rows: int
+    scale: str = "time"
 
 
 class SimulationError(Exception):
@@ -108,29 +110,28 @@ def parse_figures(text: str) -> dict[str, float]:
 def error_lines(text: str) -> list[str]:
     """Lines that void a run.
 
-    When gmin and source stepping fail, ngspice falls back to a transient operating point; the
-    three stepping warnings are dropped for each such fallback that finished, and kept otherwise.
+    When gmin stepping fails, ngspice tries source stepping and then a transient operating
+    point. Stepping warnings are dropped where a later stepping or the transient operating
+    point then finished, and kept otherwise. A DC sweep may go through this at any of its points.
     """
-    lines = [line.strip() for line in text.splitlines()]
-    recovered = sum(1 for line in lines if line.endswith(_RECOVERED))
-    found = []
-    for line in lines:
-        if _STEPPING.match(line) and recovered:
-            if line.startswith("Warning: source"):
-                recovered -= 1
-            continue
-        if _ERROR.search(line):
+    found, stepping = [], []
+    for line in (line.strip() for line in text.splitlines()):
+        if _STEPPING.match(line):
+            stepping.append(line)
+        elif _RECOVERED.search(line):
+            stepping = []
+        elif _ERROR.search(line):
             found.append(line)
-    return found
+    return found + stepping
 
 
 def read_table(path: Path, table: Table) -> np.ndarray:
-    """The table as [time and columns, rows]; a missing, short or garbled file is a failed run."""
+    """The table as [scale and columns, rows]; a missing, short or garbled file is a failed run."""
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise SimulationError(f"table {table.file} was not written ({error.strerror or error})") from error
-    names = ("time", *table.columns)
+    names = (table.scale, *table.columns)
     if not lines or tuple(lines[0].split()) != names:
         raise SimulationError(f"table {table.file} does not start with the header {' '.join(names)}")
     try:
@@ -139,8 +140,10 @@ def read_table(path: Path, table: Table) -> np.ndarray:
         raise SimulationError(f"table {table.file} holds a value that is not a number ({error})") from error
     if values.shape != (table.rows, len(names)):
         raise SimulationError(f"table {table.file} has shape {values.shape}, not {(table.rows, len(names))}")
-    if not np.all(np.isfinite(values)) or not np.all(np.diff(values[:, 0]) > 0):
-        raise SimulationError(f"table {table.file} holds values that are not finite or times that do not rise")
+    if not np.all(np.isfinite(values)):
+        raise SimulationError(f"table {table.file} holds values that are not finite")
+    if table.scale == "time" and not np.all(np.diff(values[:, 0]) > 0):
+        raise SimulationError(f"table {table.file} holds times that do not rise")
     return values.T
 
 

@@ -1,0 +1,250 @@
+"""Output-stage tracing, gate choice, the stage decks and the fitted-driver flow."""
+
+import json
+
+import numpy as np
+import pytest
+
+from ubiety_pi.characterise import logic
+from ubiety_pi.characterise.cell import open_cell
+from ubiety_pi.drivers import library, model, stage
+from ubiety_pi.kit import Kit
+from ubiety_pi.spice.runner import SimulationError, Table, read_table
+
+XOR = "XOR2xp5_ASAP7_75t_L"
+BUFFER = "BUFx4_ASAP7_75t_L"
+INVERTER = "INVx8_ASAP7_75t_SL"
+
+
+def netlist_of(cell):
+    text = Kit().prepare_netlist(cell)
+    return text, stage.read_netlist(text, cell)
+
+
+def xor_levels(a, b):
+    # the XOR2xp5 output stage is gated by A, B and their NOR, net 5 of the netlist
+    return {"A": a, "B": b, "5": int(not (a or b))}
+
+
+@pytest.mark.parametrize("side, expected", [(1, "A"), (0, "5")])
+@pytest.mark.parametrize("input_edge", ["rise", "fall"])
+def test_xor_gate_is_a_with_b_high_and_the_internal_net_with_b_low(side, expected, input_edge):
+    _, netlist = netlist_of(XOR)
+    devices = stage.output_stage(netlist, "Y")
+    start, end = (0, 1) if input_edge == "rise" else (1, 0)
+    output_edge = input_edge if side == 0 else logic.other(input_edge)
+
+    gate = stage.choose_gate(netlist, devices, "Y", xor_levels(start, side), xor_levels(end, side), output_edge, ["A", "B"])
+
+    assert gate == expected
+
+
+def test_full_adder_sum_takes_its_carry_output_as_gate_over_the_pin():
+    _, netlist = netlist_of("FAx1_ASAP7_75t_R")
+    devices = stage.output_stage(netlist, "SN")
+
+    def levels(carry_in):
+        carry = int(1 + 0 + carry_in >= 2)
+        return {"A": 1, "B": 0, "CI": carry_in, "CON": 1 - carry}
+
+    # CI and CON both toggle on SN's devices; CON follows CI and so sets the timing
+    gate = stage.choose_gate(netlist, devices, "SN", levels(0), levels(1), "rise", ["A", "B", "CI"])
+
+    assert gate == "CON"
+
+
+def test_gate_choice_refuses_states_that_do_not_switch_the_stage():
+    _, netlist = netlist_of(XOR)
+    devices = stage.output_stage(netlist, "Y")
+
+    with pytest.raises(stage.StageError, match="does not switch"):
+        stage.choose_gate(netlist, devices, "Y", xor_levels(0, 0), xor_levels(0, 0), "rise", ["A", "B"])
+
+
+def test_buffer_output_stage_is_the_second_inverter():
+    text, netlist = netlist_of(BUFFER)
+    devices = stage.output_stage(netlist, "Y")
+
+    assert sorted(device.name for device in devices) == ["NM1", "NM2", "NM3", "NM4", "NM6", "NM7", "NM8", "NM9"]
+    assert stage.gate_nets(netlist, devices) == ["4"]
+
+    # only the stage's own rail terminals move to the stage rails
+    node = netlist.node_of("4")
+    lines = {line.split()[0]: line.split() for line in stage.stage_netlist(text, netlist, devices, node).splitlines() if line.startswith("NM")}
+    assert lines["NM1"][3] == "VSS_STAGE" and lines["NM1"][4] == "VSS"
+    assert lines["NM6"][3] == "VDD_STAGE" and lines["NM6"][4] == "VDD"
+    assert lines["NM0"][1] == "VSS" and lines["NM5"][1] == "VDD"
+    assert stage.stage_ports(netlist, node)[-3:] == ["VDD_STAGE", "VSS_STAGE", node]
+
+
+def test_probe_refuses_a_node_ngspice_cannot_name():
+    with pytest.raises(stage.StageError):
+        stage.probe("N_M1_g;x")
+
+
+def test_capacitance_from_two_ramps_removes_the_stage_current():
+    vdd, capacitance, current = 0.7, 1.3e-15, 2e-4
+    first, second = model.CHARGE_RAMPS
+
+    # charge of a held stage: C VDD plus the DC current over twice the ramp time
+    def charges(gate_share):
+        return [
+            {"gate_charge": gate_share * capacitance * vdd + ramp * 1e-9, "output_charge": capacitance * vdd + 2 * ramp * current}
+            for ramp in (first, second)
+        ]
+
+    flat = {f"{name}_{k}": value for k in range(model.ADMITTANCE_BIASES) for name, value in
+            (("gate_capacitance", 0.25 * capacitance), ("output_capacitance", capacitance))}
+    found = model.capacitances(vdd, charges(0.25) + charges(0.25), [flat, flat])
+
+    assert found["miller"] == pytest.approx(0.25 * capacitance, rel=1e-9)
+    assert found["drain"] == pytest.approx(0.75 * capacitance, rel=1e-9)
+    assert found["miller_ac"] == pytest.approx(0.25 * capacitance, rel=1e-12)
+
+
+def test_swing_mean_is_the_trapezoid_over_the_biases():
+    # a capacitance rising linearly with bias averages to its middle value
+    values = np.linspace(1.0, 3.0, model.ADMITTANCE_BIASES)
+    assert model._swing_mean(values) == pytest.approx(2.0)
+    assert model._swing_mean([1.0, 3.0, 3.0]) == pytest.approx(2.5)
+
+
+class _Decks:
+    def __init__(self, vdd=0.7, pin=False):
+        self.context = type("Context", (), {"corner": type("Corner", (), {"vdd": vdd})(), "cell": "CELL"})()
+        arc = logic.Arc("Y", "A", (), "positive_unate")
+        self.item = model.StageArc(arc, "A" if pin else "4", "A" if pin else "N_M1_g")
+
+
+def test_gate_that_swings_short_of_ninety_percent_is_rejected():
+    inputs = np.linspace(0.0, 0.7, 281)
+    just_short = np.clip((inputs - 0.3) * 20, 0.0, 0.9 * 0.7 - 1e-3)
+    just_over = np.clip((inputs - 0.3) * 20, 0.0, 0.9 * 0.7 + 1e-3)
+
+    assert "swings" in model.gate_transfer(_Decks(), np.array([inputs, just_short]))["rejected"]
+    assert "rejected" not in model.gate_transfer(_Decks(), np.array([inputs, just_over]))
+
+
+def test_gate_that_turns_back_is_rejected():
+    inputs = np.linspace(0.0, 0.7, 281)
+    gate = 0.7 * np.sin(np.pi * inputs / 0.7)
+
+    assert "one way" in model.gate_transfer(_Decks(), np.array([inputs, gate]))["rejected"]
+
+
+def test_inverting_transfer_is_inverted_along_the_gate():
+    inputs = np.linspace(0.0, 0.7, 281)
+    gate = 0.7 - np.clip((inputs - 0.3) * 10, 0.0, 0.7)
+
+    found = model.gate_transfer(_Decks(), np.array([inputs, gate]))
+
+    pairs = np.array(found["pairs"])
+    assert np.all(np.diff(pairs[:, 0]) > 0)
+    middle = len(pairs) // 2
+    assert pairs[middle, 1] == pytest.approx(0.3 + (0.7 - pairs[middle, 0]) / 10, abs=2e-3)
+
+
+def test_currents_that_do_not_add_up_at_the_output_stop_the_fit():
+    shape = (model.GATE_POINTS, model.DRAIN_POINTS)
+    gate, output = np.meshgrid(np.linspace(0, 0.7, shape[0]), np.linspace(0, 0.7, shape[1]), indexing="ij")
+    down = 1e-3 * np.clip(gate - 0.2, 0, None) * output
+    up = 1e-3 * np.clip(0.5 - gate, 0, None) * (0.7 - output)
+    leak = 2 * model.SEPARATION_SHARE * down.max()
+    values = np.array([np.zeros(gate.size), *(v.ravel() for v in (gate, output, up, down, down - up + leak))])
+
+    with pytest.raises(model.DriverError, match="outside the traced stage"):
+        model.fit_stage(_Decks(), values)
+
+
+def test_sweep_table_of_a_dc_run_restarts_its_scale(tmp_path):
+    table = Table("sweep.txt", ("gate",), 4, scale="v-sweep")
+    (tmp_path / "sweep.txt").write_text("v-sweep gate\n0 0\n0.5 0\n0 0.5\n0.5 0.5\n")
+    assert read_table(tmp_path / "sweep.txt", table).shape == (2, 4)
+
+    as_time = Table("sweep.txt", ("gate",), 4)
+    (tmp_path / "sweep.txt").write_text("time gate\n0 0\n0.5 0\n0 0.5\n0.5 0.5\n")
+    with pytest.raises(SimulationError, match="do not rise"):
+        read_table(tmp_path / "sweep.txt", as_time)
+
+
+def test_missing_sweep_file_fails(tmp_path):
+    with pytest.raises(SimulationError, match="not written"):
+        read_table(tmp_path / "sweep.txt", Table("sweep.txt", model.SWEEP_FIGURES, 540, scale="v-sweep"))
+
+
+def write_model(folder, corner="tt", cell=INVERTER):
+    (folder / corner).mkdir(parents=True)
+    fitted = {"saturation_gain": 1e-3, "linear_gain": 3e-3, "threshold": 0.2, "alpha": 1.2, "sigma": 0.5}
+    arc = {
+        "related": "A",
+        "output": "Y",
+        "side": {},
+        "nmos": {"model": fitted},
+        "pmos": {"model": fitted},
+        "capacitance": {"miller": 1e-15, "drain": 2e-16},
+    }
+    (folder / corner / f"{cell}.json").write_text(json.dumps({"cell": cell, "corner": corner, "vdd": 0.7, "arcs": [arc]}))
+
+
+def test_model_is_read_back(tmp_path):
+    write_model(tmp_path)
+    found = library.read_cell(tmp_path, "tt", INVERTER)
+    driver = library.driver(found, library.find_arc(found, "A", "Y", {}))
+
+    assert driver.miller == 1e-15 and driver.vdd == 0.7
+    assert driver.current(0.0, 0.7) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize(
+    "corner, cell, message",
+    [("ss", INVERTER, "corner ss"), ("tt", BUFFER, f"{BUFFER} at tt"), ("tt", "nokit_cell", "nokit_cell")],
+)
+def test_missing_corner_or_cell_model_fails(tmp_path, corner, cell, message):
+    write_model(tmp_path)
+    with pytest.raises(library.ModelError, match=message):
+        library.read_cell(tmp_path, corner, cell)
+
+
+def test_garbled_or_incomplete_model_fails(tmp_path):
+    write_model(tmp_path)
+    path = tmp_path / "tt" / f"{INVERTER}.json"
+    found = json.loads(path.read_text())
+
+    with pytest.raises(library.ModelError, match="no fitted arc"):
+        library.find_arc(found, "A", "Y", {"B": 1})
+    del found["arcs"][0]["capacitance"]
+    with pytest.raises(library.ModelError, match="incomplete"):
+        library.driver(found, found["arcs"][0])
+    path.write_text("{ not json")
+    with pytest.raises(library.ModelError, match="cannot be read"):
+        library.read_cell(tmp_path, "tt", INVERTER)
+
+
+@pytest.mark.spice
+def test_xor_stage_arcs_from_simulated_levels(tmp_path):
+    context = open_cell(XOR, "tt", tmp_path)
+    _, netlist = netlist_of(XOR)
+    devices = {"Y": stage.output_stage(netlist, "Y")}
+
+    chosen = {(item.arc.related, item.arc.side): item.gate_net for item in model.stage_arcs(context, netlist, devices)}
+
+    assert chosen == {("A", (("B", 0),)): "5", ("A", (("B", 1),)): "A", ("B", (("A", 0),)): "5", ("B", (("A", 1),)): "B"}
+
+
+@pytest.mark.spice
+def test_miller_capacitance_from_charge_agrees_with_ac_admittance(tmp_path):
+    context = open_cell(INVERTER, "tt", tmp_path)
+    _, netlist = netlist_of(INVERTER)
+    devices = {"Y": stage.output_stage(netlist, "Y")}
+    (item,) = model.stage_arcs(context, netlist, devices)
+    decks = model.StageDecks(context, netlist, devices, item)
+    transfer = {"pairs": [(0.0, 0.0), (0.7, 0.7)]}
+
+    charge = context.run(model.charge_jobs(decks, transfer), "charge")
+    admittance = context.run(model.admittance_jobs(decks, transfer), "admittance")
+    found = model.capacitances(context.corner.vdd, charge, admittance)
+
+    # both ways agree to 2 %, which a factor of 2 or a lost tail of charge would break
+    assert found["miller"] == pytest.approx(found["miller_ac"], rel=0.02)
+    assert found["drain"] == pytest.approx(found["drain_ac"], rel=0.05)
+    assert 0.5e-15 < found["miller"] < 3e-15

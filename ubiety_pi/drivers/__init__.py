@@ -1,0 +1,1 @@
+"""Fitted driver models: the output stage of each arc in the modified alpha-power law."""

@@ -1,0 +1,29 @@
+* {{ cell }} output-stage currents of {{ output }} against gate net {{ gate_net }}, {{ related }} moving, {{ side_label }}
+{% include "header.sp" %}
+.option rshunt={{ stage_shunt }}
+vdd_stage vdd_stage 0 {{ vdd }}
+vss_stage vss_stage 0 0
+{% for pin, level in side.items() %}
+v{{ pin }} {{ pin }} 0 {{ level }}
+{% endfor %}
+vgate {{ gate }} 0 0
+{% if transfer %}
+* the input follows the gate along the measured DC transfer, so that every other gate of the
+* stage sits where the input puts it
+bin {{ related }} 0 v = pwl(v({{ gate }}){% for gate_level, input_level in transfer %}, {{ gate_level }}, {{ input_level }}{% endfor %})
+{% endif %}
+vout {{ output }} 0 0
+xdut {{ ports | join(" ") }} {{ cell }}
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vout 0 {{ drain_stop }} {{ drain_step }} vgate {{ gate_start }} {{ gate_stop }} {{ gate_step }}
+let {{ names.gate }} = v({{ gate }})
+let {{ names.output }} = v({{ output }})
+let {{ names.pull_up }} = -i(vdd_stage)
+let {{ names.pull_down }} = i(vss_stage)
+let {{ names.into_output }} = -i(vout)
+wrdata {{ table }} {{ names.gate }} {{ names.output }} {{ names.pull_up }} {{ names.pull_down }} {{ names.into_output }}
+.endc
+.end
