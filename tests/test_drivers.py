@@ -53,6 +53,25 @@ def test_full_adder_sum_takes_its_carry_output_as_gate_over_the_pin():
     assert gate == "CON"
 
 
+def nand_of_two_nets():
+    devices = (
+        stage.Device("NM0", "Y", "X1", "MID", "nmos"),
+        stage.Device("NM1", "MID", "X2", "VSS", "nmos"),
+        stage.Device("NM2", "Y", "X1", "VDD", "pmos"),
+        stage.Device("NM3", "Y", "X2", "VDD", "pmos"),
+    )
+    return stage.Netlist("NAND", ("VSS", "VDD", "X1", "X2", "Y"), devices, {})
+
+
+@pytest.mark.parametrize("inputs, message", [([], "internal nets X1, X2 all toggle"), (["X1", "X2"], "found X1, X2")])
+def test_two_gates_toggling_together_are_refused(inputs, message):
+    netlist = nand_of_two_nets()
+    devices = stage.output_stage(netlist, "Y")
+
+    with pytest.raises(stage.StageError, match=message):
+        stage.choose_gate(netlist, devices, "Y", {"X1": 0, "X2": 0}, {"X1": 1, "X2": 1}, "fall", inputs)
+
+
 def test_gate_choice_refuses_states_that_do_not_switch_the_stage():
     _, netlist = netlist_of(XOR)
     devices = stage.output_stage(netlist, "Y")

@@ -49,10 +49,10 @@ def test_report_follows_run_and_records():
     assert rows == [["| INVx8_ASAP7_75t_SL", "tt"], ["| XOR2xp5_ASAP7_75t_L", "tt"], ["| INVx8_ASAP7_75t_SL", "ss"]]
     assert lines.index("## Arcs at tt") < lines.index("## Arcs at ss") < lines.index("## Rejected arcs")
 
-    assert "| INVx8_ASAP7_75t_SL | A->Y | A (pin) | 5.5 | 6.2 | 3.1 | 4.4 | 2.000 | 5.000 | +1.00 | -1.00 | 0.90 | 0.60 |" in lines
-    assert "| XOR2xp5_ASAP7_75t_L | A->Y B=0 | 5 | 5.0 | 6.0 | 12.0 | 6.5 | 1.500 | 2.500 | +2.00 | +0.00 | 0.80 | 0.70 |" in lines
+    assert "| INVx8_ASAP7_75t_SL | A->Y | A (pin) | 5.5 | 6.2 | 3.1 | 4.4 | 2.000 | 5.000 | +0.29 | -0.71 | 0.90 | 0.60 |" in lines
+    assert "| XOR2xp5_ASAP7_75t_L | A->Y B=0 | 5 | 5.0 | 6.0 | 12.0 | 6.5 | 1.500 | 2.500 | +0.75 | +0.00 | 0.80 | 0.70 |" in lines
     assert summary_row(text, "XOR2xp5_ASAP7_75t_L", "tt") == [
-        "XOR2xp5_ASAP7_75t_L", "tt", "2", "1", "12.0", "7.5", "+2.00", "-5.00", "1.20", "A->Y B=1, rise input, 320 ps, 2.88 fF",
+        "XOR2xp5_ASAP7_75t_L", "tt", "2", "1", "12.0", "7.5", "+0.75", "-3.13", "1.20", "A->Y B=1, rise input, 320 ps, 2.88 fF",
     ]
     assert "| XOR2xp5_ASAP7_75t_L | tt | B->Y A=0 | gate net 5 swings 0.120 V of 0.7 V in the DC transfer |" in lines
     assert lines[-1] == "Left out of the run: XOR2xp5_ASAP7_75t_L at ss."
@@ -177,3 +177,16 @@ def test_command_writes_the_report(tmp_path):
     output = tmp_path / "reports" / "drivers.md"
     assert cli(["report-drivers", str(CASE), str(output)]) == 0
     assert output.read_text() == render(*load(CASE))
+
+
+def test_negative_miller_capacitance_is_reported_as_a_share_of_the_stage():
+    run, cells = load(CASE)
+    capacitance = cells[1]["arcs"][0]["capacitance"]
+    capacitance.update(miller=-0.1e-15, miller_ac=-0.2e-15, drain=2.1e-15, drain_ac=2.1e-15)
+
+    # -0.1 fF of AC difference against 2.0 fF of C_m + C_d
+    assert "| XOR2xp5_ASAP7_75t_L | A->Y B=0 | 5 | 5.0 | 6.0 | 12.0 | 6.5 | -0.100 | 2.100 | -5.00 | +0.00 |" in render(run, cells)
+
+    capacitance.update(drain=0.1e-15)
+    with pytest.raises(ReportError, match="C_m \\+ C_d that is not positive"):
+        render(run, cells)

@@ -103,8 +103,13 @@ def worst(values, digits: int, signed: bool = False) -> str:
 
 
 def ac_difference(arc: dict, name: str) -> float:
-    charge = arc["capacitance"][name]
-    return 100.0 * (arc["capacitance"][f"{name}_ac"] - charge) / charge
+    """AC less charge result, as a share of the stage's C_m + C_d.
+
+    C_m can be near zero or below it, where the held output moves another stage whose
+    coupling back to the gate cancels the stage's own, so it is no base for a share.
+    """
+    capacitance = arc["capacitance"]
+    return 100.0 * (capacitance[f"{name}_ac"] - capacitance[name]) / (capacitance["miller"] + capacitance["drain"])
 
 
 def arc_row(cell: str, arc: dict) -> str:
@@ -146,8 +151,8 @@ def _ordered(run: dict, cells: list[dict]) -> list[dict]:
         for index, arc in enumerate(record["arcs"]):
             if not arc["lumped"]:
                 raise ReportError(f"{name}: arcs[{index}].lumped holds no point")
-            if not all(arc["capacitance"][figure] > 0 for figure in CAPACITANCES):
-                raise ReportError(f"{name}: arcs[{index}] has a charge capacitance that is not positive")
+            if arc["capacitance"]["miller"] + arc["capacitance"]["drain"] <= 0:
+                raise ReportError(f"{name}: arcs[{index}] has a charge C_m + C_d that is not positive")
         found[name] = record
     missing = [key for key in keys if key not in found]
     if missing:
@@ -183,7 +188,7 @@ def render(run: dict, cells: list[dict]) -> str:
         "## Summary",
         "",
         "Each worst is taken over every fitted arc of the cell and, for the errors, over both devices. "
-        "The AC difference is that of the AC admittance from the charge runs.",
+        "The AC difference is the AC admittance's value less the charge runs', as a share of C_m + C_d.",
         "",
         "| cell | corner | arcs fitted | rejected | worst linear error (%) | worst saturation error (%) "
         "| C_m AC difference (%) | C_d AC difference (%) | lumped share | set by |",

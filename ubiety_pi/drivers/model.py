@@ -55,7 +55,12 @@ SEPARATION_SHARE = 1e-3
 CHARGE_RAMPS = (10e-12, 20e-12)
 CHARGE_STEPS = 2000
 ADMITTANCE_FREQUENCY = 1e9
-ADMITTANCE_BIASES = 15
+
+# Output biases of the AC check, 5 mV apart at tt. Where the held output switches another stage
+# of the cell, as CON switches SN in FAx1_ASAP7_75t_R, the coupling back to the gate peaks within
+# some 20 mV. On its CI to CON arc at tt, 15 biases put C_m 0.17 fF below the charge runs, and
+# 141 and 561 biases both 0.05 fF above them.
+ADMITTANCE_BIASES = 141
 
 SWEEP_FIGURES = ("gate", "output", "pull_up", "pull_down", "into_output")
 CHARGE_FIGURES = ("gate_charge", "output_charge")
@@ -105,9 +110,13 @@ def _levels(context, netlist, nets: list[str]) -> list[dict[str, int]]:
 def stage_arcs(context, netlist, stage_of: dict) -> list[StageArc]:
     """Every arc with its gate net, which must be the same for both input edges."""
     nets = sorted({net for stage in stage_of.values() for net in stages.gate_nets(netlist, stage)})
-    levels = _levels(context, netlist, [net for net in nets])
+    levels = _levels(context, netlist, nets)
     by_vector = {tuple(sorted(v.items())): levels[k] for k, v in enumerate(logic.vectors(context.inputs))}
-    arcs = logic.arcs(static_states(context)[0], context.inputs)
+    table, _ = static_states(context)
+    functions = context.kit.function(context.cell, context.corner.name)
+    for output in context.outputs:
+        logic.check_function(table[output], functions[output], output)
+    arcs = logic.arcs(table, context.inputs)
     chosen = []
     for arc in arcs:
         gates = set()
@@ -166,7 +175,6 @@ def transfer_job(decks: StageDecks) -> Job:
     step = vdd / TRANSFER_STEPS
     table = Table("transfer.txt", ("gate",), TRANSFER_STEPS + 1, scale="v-sweep")
     params = decks.params(
-        
         output_level=vdd / 2,
         input_stop=vdd + step / 2,
         input_step=step,
@@ -204,7 +212,6 @@ def sweep_job(decks: StageDecks, transfer: dict) -> Job:
     gate_step = (transfer["high"] - transfer["low"]) / (GATE_POINTS - 1)
     table = Table("sweep.txt", SWEEP_FIGURES, GATE_POINTS * DRAIN_POINTS, scale="v-sweep")
     params = decks.params(
-        
         transfer=None if decks.item.gate_is_pin else transfer["pairs"],
         drain_stop=vdd + drain_step / 2,
         drain_step=drain_step,

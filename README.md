@@ -19,12 +19,13 @@ message that names a missing one, a missing kit folder or an unknown cell.
 | Runner | `ubiety_pi/spice/` | Jinja2 deck templates, one folder and one thread per ngspice run, both output streams read, every figure required, one rerun with twice the window, a cache keyed by deck text, a process pool of one worker per core |
 | Characterisation | `ubiety_pi/characterise/` | Function from a DC truth table checked against the platform Liberty, arcs and side states, delay, slew and internal energy tables with midpoint refinement, pin capacitance, leakage per input state |
 | Liberty writer | `ubiety_pi/liberty/writer.py` | One NLDM library per corner in the kit's units and thresholds |
+| Fitted drivers | `ubiety_pi/drivers/` | The output stage of each arc traced from the netlist, its pull-up and pull-down currents fitted to the modified alpha-power law, C_m and C_d from charge runs, and the fitted driver into a lumped load |
 | Mapping | `ubiety_pi/mapping/` | Yosys maps small designs onto the library's cells and proves the netlist equal to the RTL |
 | Line parameters | `ubiety_pi/lines/parameters.py`, `inductance.py` | Per-metre R, L and Maxwell C of two coupled lines, with the C matrix checked when built; M2 resistance from `setRC.tcl`, ground and coupling capacitance from `rcx_patterns.rules`, loop inductance from closed-form partial inductances |
 | Line solvers | `ubiety_pi/lines/coefficients.py`, `mrtd.py`, `fdtd.py` | D4 connection coefficients by quadrature, and the MRTD paper's two-line scheme on that stencil and on the single FDTD coefficient, with a linear near-end driver and a capacitive far end |
 | Line references | `ubiety_pi/lines/ladder.py`, `modal.py` | The ngspice ladder of symmetric pi segments, refined by doubling, and the exact even and odd mode solution |
 | Benches | `ubiety_pi/benches/` | Commands that `signoff` runs for the figures it does not simulate itself |
-| Own checks | `ubiety_pi/correlate/` | The pending-list check, the Liberty report and the lines report |
+| Own checks | `ubiety_pi/correlate/` | The pending-list check and the Liberty, drivers and lines reports |
 
 The library is built for six drivers: INVx8_ASAP7_75t_SL, BUFx4_ASAP7_75t_L,
 AOI22xp5_ASAP7_75t_R, XOR2xp5_ASAP7_75t_L, MAJx2_ASAP7_75t_SL and FAx1_ASAP7_75t_R with its two
@@ -61,6 +62,57 @@ corner, and writes `reports/step_study.json`, which `make report` puts into `rep
 No rule that kept every delay and slew within 0.1 % or 0.05 ps of stop/4000 cost less than
 0.95 of stop/1000, and a cap of a fortieth of the output transition, at half the cost, missed 24
 of 336 figures. The decks therefore keep stop/1000.
+
+## Fitted drivers
+
+The line solvers and the effective-capacitance iteration drive their near end with a compact
+model of the cell's output stage, after the MRTD paper (Section 3.2). One model is fitted for
+each arc, that is each cell, input, side state and output, at each corner. `ubiety-pi drivers`
+writes them to `build/drivers/<corner>/<cell>.json`, and `ubiety-pi report-drivers` writes
+`reports/drivers.md` from them.
+
+The output stage is traced from the kit's netlist. Each `PM_` subcircuit is the extracted RC of
+one net, and the stage is every device whose channel joins the output through other channels
+short of the rails. Its gate under an arc is the net that toggles on the devices that turn on and
+on those that turn off, from the simulated logic level of every gate net in the two input states.
+That is the input pin for INVx8_ASAP7_75t_SL and AOI22xp5_ASAP7_75t_R, the internal net for
+BUFx4_ASAP7_75t_L and MAJx2_ASAP7_75t_SL, and for XOR2xp5_ASAP7_75t_L either, by side state. Where
+a pin and an internal net both qualify, the internal net is taken because it switches later, so
+CON is the gate of several SN arcs of FAx1_ASAP7_75t_R.
+
+The decks give the stage devices rails of their own, so that the pull-up and pull-down currents
+are read from their own sources and not split from the cell's supply current by guesswork. The
+sweep checks that the two add up to the output current within 0.1 % of the on-current.
+
+| deck | what it gives |
+|---|---|
+| `stage_levels.sp` | Logic level of every stage gate net in every input state, for the gate choice |
+| `stage_transfer.sp` | Gate voltage against the input in 281 points; an arc whose gate swings less than 90 % of VDD is rejected |
+| `stage_sweep.sp` | Pull-up and pull-down currents on 15 gate by 36 output voltages, with the gate forced and the input following it along the transfer through a B source |
+| `stage_charge.sp` | Charge into the gate and the output as the output is ramped with the gate held, over 10 ps and 20 ps, with the gate low and high |
+| `stage_admittance.sp` | The same capacitances from the AC admittance at 15 output biases, as a second measurement |
+| `gate_ramp.sp` | Delay and transition of an internal gate net at each input slew of the kit's grid |
+
+Each device's current is fitted with lmfit to the saturation branch `Ks (Vg - Vt)^a (1 + s Vd)`,
+the linear branch `Kl (Vg - Vt)^(a/2) Vd` and cut-off, taking the smaller branch so that the two
+meet at the saturation voltage. One sweep point in four, staggered over gate and drain, is held
+back from the fit, and the error on those points is reported in the linear and saturation
+regions as a share of the on-current. A sweep whose on-current is under 100 times its current at
+zero gate drive is rejected as never leaving cut-off. The charge runs remove the held stage's DC
+current by their two ramp times. C_m is the charge into the gate and C_d the rest of the
+output's charge, each the mean of the gate held low and held high. The gate of a multi-stage
+cell is given to the model as a straight ramp with the measured delay and transition.
+
+The stage decks set `rshunt` to 10 GOhm. With the 1e15 Ohm of the characterisation decks,
+FAx1_ASAP7_75t_R finds no operating point at some points of its sweeps, and at 10 GOhm a node at VDD
+leaks 70 pA, far below any stage's on-current.
+
+The lumped-load check runs the fitted driver into the smallest, middle and largest load of the
+kit's grid at its smallest, middle and largest input slew, both edges, against the
+transistor-level cell into the same capacitor. It is reported as a share of the bound for delay
+and slew, 5 % or 2 ps, and gates nothing yet. FAx1_ASAP7_75t_R is not fitted at ff (Makefile
+`DRIVERS_LEAVE_OUT`), because its transistor-level transitions from the all-high state find no
+operating point there.
 
 ## Coupled lines
 
@@ -109,8 +161,8 @@ Two commands, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make run` | Characterises the drivers at tt, ss and ff, less those named in the Makefile's `LEAVE_OUT`, and writes `liberty/ubiety_<corner>.lib` and the sample `liberty/sample/ubiety_sample_<corner>.lib` |
-| `make test` | Runs pytest, rebuilds the CI sample into `build/lib/`, maps the designs of `tests/cases/mapping/` onto the committed libraries, runs `signoff run signoff/ubiety.toml`, and prints `signoff/pending` with its own check |
+| `make run` | Characterises the drivers at tt, ss and ff, less those named in the Makefile's `LEAVE_OUT`, and writes `liberty/ubiety_<corner>.lib` and the sample `liberty/sample/ubiety_sample_<corner>.lib`; then fits every arc of every driver at every corner, less `DRIVERS_LEAVE_OUT`, into `build/drivers/` and writes `reports/drivers.md` (`make drivers` does this part alone) |
+| `make test` | Runs pytest, rebuilds the CI sample into `build/lib/`, fits the sample's arcs at every corner into `build/drivers-sample/`, maps the designs of `tests/cases/mapping/` onto the committed libraries, runs `signoff run signoff/ubiety.toml`, and prints `signoff/pending` with its own check |
 
 Both create `.venv` with the Python packages of `pyproject.toml` on first use. `.ci/run` installs
 what is missing from Debian and then calls `make test`.
