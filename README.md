@@ -114,6 +114,19 @@ and slew, 5 % or 2 ps, and gates nothing yet. FAx1_ASAP7_75t_R is not fitted at 
 `DRIVERS_LEAVE_OUT`), because its transistor-level transitions from the all-high state find no
 operating point there.
 
+Of the 1944 points of the check, 1323 are within the bound. Most misses are at the slowest input
+slew, where the output follows the stage's DC transfer and its 10 % and 90 % crossings fall where
+one device is barely above threshold. The law has no subthreshold current there. At a gate of
+0.4 V the fitted INVx8_ASAP7_75t_SL stage at tt rests at 76 mV where its sweep gives 56 mV, and
+at 320 ps into 5.76 fF its slew is 81.5 ps against 68.9 ps. The SN arcs of
+FAx1_ASAP7_75t_R that CON gates miss most, because the real SN edge has a shoulder that one gate
+ramp cannot give. Each miss stands in `signoff/pending` by cell.
+
+`make drivers` from an empty cache took 15.3 minutes of wall time and 60 core-minutes on six
+cores at b971403. The CI stage fits the sample's five arcs at three corners, and took 180 s of
+wall time and 288 core-seconds on two cores in CI on a clean clone of 036c383, before the AC
+check went from 15 to 141 biases.
+
 ## Coupled lines
 
 A bus case is a pair of equal coupled lines with a linear driver behind each near end and a load
@@ -215,4 +228,4 @@ library holds no flip-flop, so `dfflibmap` maps nothing, and a design with a reg
 yet, and every measured miss by name with its error. No accuracy figure may stand on it, and
 `ubiety-pi pending` fails CI if one does. The review findings and the test that covers each are in
 `doc/design_review.rst`. Measured errors are in `reports/liberty.md`, which `make report` writes
-from the last `signoff run`.
+from the last `signoff run`, and in `reports/drivers.md`, which `make drivers` writes.
