@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from ubiety_pi.characterise import logic
+from ubiety_pi.characterise import cell
 from ubiety_pi.characterise.cell import open_cell
 from ubiety_pi.drivers import library, model, stage
 from ubiety_pi.kit import Kit
@@ -267,3 +268,55 @@ def test_miller_capacitance_from_charge_agrees_with_ac_admittance(tmp_path):
     assert found["miller"] == pytest.approx(found["miller_ac"], rel=0.02)
     assert found["drain"] == pytest.approx(found["drain_ac"], rel=0.05)
     assert 0.5e-15 < found["miller"] < 3e-15
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("input_edge", ["rise", "fall"])
+def test_gate_ramp_deck_times_an_rc_gate(tmp_path, input_edge):
+    context = open_cell(INVERTER, "tt", tmp_path)
+    _, netlist = netlist_of(INVERTER)
+    devices = {"Y": stage.output_stage(netlist, "Y")}
+    (item,) = model.stage_arcs(context, netlist, devices)
+    decks = model.StageDecks(context, netlist, devices, model.StageArc(item.arc, "4", "N_M1_g"))
+
+    # a stand-in cell whose gate net is the input through 1 kOhm into 1 fF, the sense of an
+    # inverting arc's output-stage gate; on a ramp much slower than RC the gate lags the input
+    # by RC = 1 ps and keeps its 10-90 time
+    decks.netlist_text = f""".subckt {INVERTER} VSS VDD A Y vdd_stage vss_stage gate
+rgate A gate 1k
+cgate gate 0 1f
+rout Y 0 1meg
+.ends"""
+    store = cell.TransitionStore(context, [item.arc])
+    ((edge, slew, job),) = [entry for entry in model.gate_ramp_jobs(decks, store, [40.0], 5.76) if entry[0] == input_edge]
+
+    (figures,) = context.run([job], "gate ramp")
+
+    full = context.full_ramp(40.0) * context.time
+    assert figures["delay"] == pytest.approx(1e-12, rel=0.01)
+    assert figures["transition"] == pytest.approx(0.8 * full, rel=0.005)
+
+
+@pytest.mark.parametrize("input_edge", ["rise", "fall"])
+def test_internal_gate_waveform_keeps_its_measured_delay_and_transition(tmp_path, input_edge):
+    context = open_cell(INVERTER, "tt", tmp_path)
+    arc = logic.Arc("Y", "A", (), "negative_unate")
+    item = model.StageArc(arc, "4", "N_M1_g")
+    delay, transition = 3e-12, 12e-12
+    ramp = model.gate_waveform(context, item, input_edge, 40.0, {input_edge: {"40": {"delay": delay, "transition": transition}}})
+
+    vdd = context.corner.vdd
+    crossing = (model.RAMP_START + context.full_ramp(40.0) / 2) * context.time + delay
+    rising = input_edge == "rise"
+    assert ramp.voltage(crossing) == pytest.approx(vdd / 2)
+    low, high = ramp.voltage(crossing - 0.4 * transition / 0.8), ramp.voltage(crossing + 0.4 * transition / 0.8)
+    assert (low, high) == (pytest.approx(0.1 * vdd if rising else 0.9 * vdd), pytest.approx(0.9 * vdd if rising else 0.1 * vdd))
+
+
+def test_pin_gate_waveform_is_the_input_ramp(tmp_path):
+    context = open_cell(INVERTER, "tt", tmp_path)
+    item = model.StageArc(logic.Arc("Y", "A", (), "negative_unate"), "A", "A")
+    ramp = model.gate_waveform(context, item, "fall", 40.0, None)
+
+    corners = cell.ramp_points(context, context.full_ramp(40.0), context.corner.vdd, 0.0)
+    assert list(zip(ramp.times, ramp.voltages)) == corners
