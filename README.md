@@ -123,9 +123,9 @@ FAx1_ASAP7_75t_R that CON gates miss most, because the real SN edge has a should
 ramp cannot give. Each miss stands in `signoff/pending` by cell.
 
 `make drivers` from an empty cache took 15.3 minutes of wall time and 60 core-minutes on six
-cores at b971403. The CI stage fits the sample's five arcs at three corners, and took 180 s of
-wall time and 288 core-seconds on two cores in CI on a clean clone of 036c383, before the AC
-check went from 15 to 141 biases.
+cores at b971403. The CI stage fits the sample's five arcs at three corners, and took 225 s of
+wall time and 363 core-seconds on two cores in CI on a clean clone of 9fcc0db, whose whole run
+took 31 minutes.
 
 ## Coupled lines
 
