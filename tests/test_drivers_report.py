@@ -169,7 +169,7 @@ def test_missing_folder_is_refused(tmp_path):
 def test_render_refuses_an_arc_without_lumped_points():
     run, cells = load(CASE)
     cells[1]["arcs"][0]["lumped"] = []
-    with pytest.raises(ReportError, match="lumped holds no point"):
+    with pytest.raises(ReportError, match=r"arcs\[0\]\.lumped = \[\] is not a list of values"):
         render(run, cells)
 
 

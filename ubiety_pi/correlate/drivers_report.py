@@ -6,7 +6,6 @@ A cell in run.json without its record, or a record lacking a field that the repo
 from __future__ import annotations
 
 import json
-import math
 import sys
 from pathlib import Path
 
@@ -14,6 +13,7 @@ from ..characterise.logic import side_label
 from ..characterise.tables import BOUND_PERCENT, BOUND_PS
 from ..provenance import described
 from .lines_report import fixed
+from .records import OPTIONAL_NUMBER, AnyLength, walk
 
 CORNER_ORDER = {"tt": 0, "ss": 1, "ff": 2}
 NO_SIDE_INPUTS = side_label(())
@@ -22,8 +22,7 @@ REGIONS = ("linear", "saturation")
 DEVICES = ("nmos", "pmos")
 CAPACITANCES = ("miller", "drain")
 
-OPTIONAL = "a number or null"
-DEVICE = {"errors": {region: {"worst_pct": OPTIONAL} for region in REGIONS}}
+DEVICE = {"errors": {region: {"worst_pct": OPTIONAL_NUMBER} for region in REGIONS}}
 POINT = {"input_edge": str, "slew": float, "load": float, "delay_share": float, "transition_share": float}
 ARC = {
     "related": str,
@@ -35,36 +34,12 @@ ARC = {
     "capacitance": {"miller": float, "drain": float, "miller_ac": float, "drain_ac": float},
     "lumped": [POINT],
 }
-CELL = {"cell": str, "corner": str, "units": {"time": str, "capacitance": str}, "arcs": [ARC], "rejected": [{"arc": str, "reason": str}]}
-RUN = {"command": str, "commit": str, "left_out": [str], "cells": {}, "wall_seconds": float, "core_seconds": float}
+CELL = {"cell": str, "corner": str, "units": {"time": str, "capacitance": str}, "arcs": AnyLength(ARC), "rejected": AnyLength({"arc": str, "reason": str})}
+RUN = {"command": str, "commit": str, "left_out": AnyLength(str), "cells": {}, "wall_seconds": float, "core_seconds": float}
 
 
 class ReportError(Exception):
     pass
-
-
-def _walk(value, shape, name: str, where: str = "") -> None:
-    """Stops on the first field of shape that value lacks or holds in the wrong kind."""
-    if isinstance(shape, dict):
-        if not isinstance(value, dict):
-            raise ReportError(f"{name}: {where or 'the record'} is not a mapping")
-        for key, inner in shape.items():
-            field = f"{where}.{key}" if where else key
-            if key not in value:
-                raise ReportError(f"{name}: {field} is missing")
-            _walk(value[key], inner, name, field)
-    elif isinstance(shape, list):
-        if not isinstance(value, list):
-            raise ReportError(f"{name}: {where} is not a list")
-        for index, item in enumerate(value):
-            _walk(item, shape[0], name, f"{where}[{index}]")
-    elif shape is str or shape is bool:
-        if not isinstance(value, shape) or (shape is str and not value.strip()):
-            raise ReportError(f"{name}: {where} = {value!r} is not {'text' if shape is str else 'true or false'}")
-    elif shape is OPTIONAL and value is None:
-        return
-    elif isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ReportError(f"{name}: {where} = {value!r} is not a number")
 
 
 def _read(path: Path) -> dict:
@@ -80,7 +55,7 @@ def load(records: Path) -> tuple[dict, list[dict]]:
     if not records.is_dir():
         raise ReportError(f"{records} is not a folder")
     run = _read(records / "run.json")
-    _walk(run, RUN, "run.json")
+    walk(run, RUN, "run.json", ReportError)
     cells = []
     for key in run["cells"]:
         cell, _, corner = key.partition("/")
@@ -141,7 +116,7 @@ def _ordered(run: dict, cells: list[dict]) -> list[dict]:
     found = {}
     for record in cells:
         name = f"{record.get('cell')}/{record.get('corner')}" if isinstance(record, dict) else "a cell record"
-        _walk(record, CELL, name)
+        walk(record, CELL, name, ReportError)
         if name not in keys or name in found:
             raise ReportError(f"{name} is not among the cells of run.json, or comes twice")
         if record["units"] != UNITS:
@@ -149,8 +124,6 @@ def _ordered(run: dict, cells: list[dict]) -> list[dict]:
         if not record["arcs"] and not record["rejected"]:
             raise ReportError(f"{name}: no arc was fitted or rejected")
         for index, arc in enumerate(record["arcs"]):
-            if not arc["lumped"]:
-                raise ReportError(f"{name}: arcs[{index}].lumped holds no point")
             if arc["capacitance"]["miller"] + arc["capacitance"]["drain"] <= 0:
                 raise ReportError(f"{name}: arcs[{index}] has a charge C_m + C_d that is not positive")
         found[name] = record
@@ -166,7 +139,7 @@ def _ordered(run: dict, cells: list[dict]) -> list[dict]:
 
 
 def render(run: dict, cells: list[dict]) -> str:
-    _walk(run, RUN, "run.json")
+    walk(run, RUN, "run.json", ReportError)
     if not run["cells"]:
         raise ReportError("run.json names no cell")
     cells = _ordered(run, cells)

@@ -7,7 +7,6 @@ missing a field, or records from different commits stop the report.
 from __future__ import annotations
 
 import json
-import math
 import sys
 from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
@@ -15,6 +14,7 @@ from pathlib import Path
 from ..lines.cases import MODES, CaseError, read_list
 from ..lines.xtalk import SOLVERS
 from ..provenance import described
+from .records import walk
 
 CASE_LIST = Path("tests/cases/buses/cases.list")
 MODAL_CASE = "paper"
@@ -68,31 +68,6 @@ class ReportError(Exception):
     pass
 
 
-def _walk(value, shape, path: Path, where: str) -> None:
-    """Stops on the first field of shape that value lacks or holds in the wrong kind."""
-    if isinstance(shape, dict):
-        if not isinstance(value, dict):
-            raise ReportError(f"{path}: {where or 'the record'} is not a mapping")
-        for key, inner in shape.items():
-            field = f"{where}.{key}" if where else key
-            if key not in value:
-                raise ReportError(f"{path}: {field} is missing")
-            _walk(value[key], inner, path, field)
-    elif isinstance(shape, list):
-        if not isinstance(value, list) or not value:
-            raise ReportError(f"{path}: {where} = {value!r} is not a list of values")
-        for index, item in enumerate(value):
-            _walk(item, shape[0], path, f"{where}[{index}]")
-    elif shape is str:
-        if not isinstance(value, str) or not value.strip():
-            raise ReportError(f"{path}: {where} = {value!r} is not text")
-    elif shape is int:
-        if isinstance(value, bool) or not isinstance(value, int):
-            raise ReportError(f"{path}: {where} = {value!r} is not a whole number")
-    elif isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ReportError(f"{path}: {where} = {value!r} is not a number")
-
-
 def load(folder: Path, case_list: Path) -> list[dict]:
     try:
         cases = read_list(case_list)
@@ -111,7 +86,7 @@ def load(folder: Path, case_list: Path) -> list[dict]:
             record = json.loads(path.read_text())
         except json.JSONDecodeError as error:
             raise ReportError(f"{path} is not JSON ({error})") from error
-        _walk(record, MODAL_RECORD if name == MODAL_CASE else RECORD, path, "")
+        walk(record, MODAL_RECORD if name == MODAL_CASE else RECORD, str(path), ReportError)
         if record["case"] != name:
             raise ReportError(f"{path} holds case {record['case']}, not {name}")
         for solver in SOLVERS:
