@@ -9,7 +9,7 @@ from ubiety_pi.characterise import logic
 from ubiety_pi.characterise import cell
 from ubiety_pi.characterise.cell import open_cell
 from ubiety_pi.drivers import library, model, stage
-from ubiety_pi.kit import Kit
+from ubiety_pi.kit import Device, Kit
 from ubiety_pi.spice.runner import SimulationError, Table, read_table
 
 XOR = "XOR2xp5_ASAP7_75t_L"
@@ -56,10 +56,10 @@ def test_full_adder_sum_takes_its_carry_output_as_gate_over_the_pin():
 
 def nand_of_two_nets():
     devices = (
-        stage.Device("NM0", "Y", "X1", "MID", "nmos"),
-        stage.Device("NM1", "MID", "X2", "VSS", "nmos"),
-        stage.Device("NM2", "Y", "X1", "VDD", "pmos"),
-        stage.Device("NM3", "Y", "X2", "VDD", "pmos"),
+        Device("NM0", "Y", "X1", "MID", "VSS", "nmos_slvt", "2e-08", "3"),
+        Device("NM1", "MID", "X2", "VSS", "VSS", "nmos_slvt", "2e-08", "3"),
+        Device("NM2", "Y", "X1", "VDD", "VDD", "pmos_slvt", "2e-08", "3"),
+        Device("NM3", "Y", "X2", "VDD", "VDD", "pmos_slvt", "2e-08", "3"),
     )
     return stage.Netlist("NAND", ("VSS", "VDD", "X1", "X2", "Y"), devices, {})
 

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ..kit import KitError
+from ..kit import Device, KitError, devices
 from ..spice.runner import Job, spelled
 from . import logic
 from .cell import Context, TransitionStore, _state_key, internal_energy, pin_params
@@ -88,47 +88,6 @@ def admittance_capacitance(
         mean = mean_over_bias(biases, [found[name] for name in figures]) / context.capacitance
         capacitance[pin] = max(capacitance.get(pin, float("-inf")), mean)
     return capacitance
-
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    model: str
-    length: str
-    fins: str
-
-    @property
-    def polarity(self) -> str:
-        kind = self.model[:4].lower()
-        if kind not in ("nmos", "pmos"):
-            raise KitError(f"device {self.name}: model {self.model} is neither nmos nor pmos")
-        return kind
-
-
-def devices(netlist: str, cell: str) -> list[Device]:
-    """Transistors of the cell's own subcircuit in a prepared netlist."""
-    found, inside = [], False
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("n") and len(words) >= 6:
-            sizes = {key.lower(): value for key, _, value in (w.partition("=") for w in words[6:] if "=" in w)}
-            if "l" not in sizes or "nfin" not in sizes:
-                raise KitError(f"{cell}: device {words[0]} has no L or nfin")
-            found.append(Device(*words[:6], length=sizes["l"], fins=sizes["nfin"]))
-    if not found:
-        raise KitError(f"{cell}: no devices in the prepared netlist")
-    return found
 
 
 def off_current(context: Context, device: Device) -> float:

@@ -11,7 +11,7 @@ from __future__ import annotations
 import re
 from dataclasses import dataclass
 
-from ..kit import KitError
+from ..kit import Device, KitError, devices
 
 SUPPLY_NETS = ("VDD", "VSS")
 
@@ -22,21 +22,6 @@ STAGE_RAILS = {"VDD": "VDD_STAGE", "VSS": "VSS_STAGE"}
 
 class StageError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    kind: str
-
-    def channel(self) -> tuple[str, str]:
-        return self.drain, self.source
-
-    def conducts(self, gate_level: int) -> bool:
-        return gate_level == (1 if self.kind == "nmos" else 0)
 
 
 @dataclass(frozen=True)
@@ -72,32 +57,17 @@ def _cell_statements(text: str, cell: str) -> list[str]:
     raise KitError(f"no .subckt {cell} in the prepared netlist")
 
 
-def _device_kind(model: str) -> str:
-    if model.lower().startswith("nmos"):
-        return "nmos"
-    if model.lower().startswith("pmos"):
-        return "pmos"
-    raise KitError(f"device model {model} is neither nmos nor pmos")
-
-
 def read_netlist(text: str, cell: str) -> Netlist:
+    """The cell's devices and the net of each node, from a prepared netlist."""
     statements = _cell_statements(text, cell)
-    ports = tuple(statements[0].split()[2:])
-    devices, nets = [], {}
+    nets = {}
     for statement in statements[1:]:
         words = statement.split()
-        if words[0][:1] in "Nn" and len(words) >= 6:
-            drain, gate, source, _bulk, model = words[1:6]
-            devices.append(Device(words[0], drain, gate, source, _device_kind(model)))
-        elif words[0][:1] in "Xx":
-            subcircuit = words[-1]
-            if "%" in subcircuit:
-                net = subcircuit.split("%", 1)[1].upper()
-                for node in words[2:-1]:
-                    nets[node.upper()] = net
-    if not devices:
-        raise KitError(f"{cell}: the netlist holds no devices")
-    return Netlist(cell, ports, tuple(devices), nets)
+        if words[0][:1] in "Xx" and "%" in words[-1]:
+            net = words[-1].split("%", 1)[1].upper()
+            for node in words[2:-1]:
+                nets[node.upper()] = net
+    return Netlist(cell, tuple(statements[0].split()[2:]), tuple(devices(text, cell)), nets)
 
 
 def output_stage(netlist: Netlist, output: str) -> list[Device]:
