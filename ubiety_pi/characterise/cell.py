@@ -93,6 +93,25 @@ class Context:
         return run_all(jobs, self.root, self.kit.osdi, self.workers, title=f"{self.cell} {self.corner.name} {title}")
 
 
+def delay_threshold(context: Context, edge: str, pin: str) -> float:
+    """Volts at which an input or output pin is timed on this edge."""
+    conventions = context.conventions
+    percent = {
+        ("input", "rise"): conventions.input_threshold_rise,
+        ("input", "fall"): conventions.input_threshold_fall,
+        ("output", "rise"): conventions.output_threshold_rise,
+        ("output", "fall"): conventions.output_threshold_fall,
+    }[(pin, edge)]
+    return percent / 100 * context.corner.vdd
+
+
+def slew_levels(context: Context, edge: str) -> tuple[float, float]:
+    """Volts of the slew threshold crossed first and of the one crossed last on this edge."""
+    vdd, conventions = context.corner.vdd, context.conventions
+    low, high = conventions.slew_lower_rise / 100 * vdd, conventions.slew_upper_rise / 100 * vdd
+    return (low, high) if edge == "rise" else (high, low)
+
+
 def ramp_points(context: Context, full: float, start: float, end: float) -> list[tuple[float, float]]:
     """Corners of the input source from the start of the ramp, in seconds and volts.
 
@@ -201,7 +220,6 @@ class TransitionStore:
     def job(self, arc: logic.Arc, input_edge: str, slew: float, loads: list[float]) -> Job:
         context = self.context
         vdd = context.corner.vdd
-        conventions = context.conventions
         output_edge = arc.output_edge(input_edge)
         full = context.full_ramp(slew)
         points = []
@@ -217,12 +235,8 @@ class TransitionStore:
                     "step": self.step_rule(stop, transition, fastest, context.time),
                 }
             )
-        low, high = conventions.slew_lower_rise / 100 * vdd, conventions.slew_upper_rise / 100 * vdd
         start, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
-        threshold_in = (conventions.input_threshold_rise if input_edge == "rise" else conventions.input_threshold_fall)
-        threshold_out = (
-            conventions.output_threshold_rise if output_edge == "rise" else conventions.output_threshold_fall
-        )
+        first_level, last_level = slew_levels(context, output_edge)
         params = {
             **context.base_params(),
             "related": arc.related,
@@ -233,10 +247,10 @@ class TransitionStore:
             "slew_label": f"{slew:g}",
             "side": {pin: context.level(bit) for pin, bit in arc.side},
             "ramp": ramp_points(context, full, start, end),
-            "input_threshold": threshold_in / 100 * vdd,
-            "output_threshold": threshold_out / 100 * vdd,
-            "first_level": low if output_edge == "rise" else high,
-            "last_level": high if output_edge == "rise" else low,
+            "input_threshold": delay_threshold(context, input_edge, "input"),
+            "output_threshold": delay_threshold(context, output_edge, "output"),
+            "first_level": first_level,
+            "last_level": last_level,
             "points": points,
             "names": spelled(TRANSITION_FIGURES),
         }

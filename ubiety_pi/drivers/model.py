@@ -16,7 +16,16 @@ from pathlib import Path
 import numpy as np
 
 from ..characterise import logic
-from ..characterise.cell import EDGES, STEPS_PER_WINDOW, TransitionStore, open_cell, ramp_points, static_states
+from ..characterise.cell import (
+    EDGES,
+    STEPS_PER_WINDOW,
+    TransitionStore,
+    delay_threshold,
+    open_cell,
+    ramp_points,
+    slew_levels,
+    static_states,
+)
 from ..characterise.tables import BOUND_PERCENT, BOUND_PS, RAMP_START, allowed_error, stop_time
 from ..kit import Kit
 from ..spice.runner import Job, Table, spelled
@@ -324,13 +333,13 @@ def gate_ramp_jobs(decks: StageDecks, store: TransitionStore, slews: list[float]
     The window is the one the output's own transition would get, since the gate net switches first.
     """
     context, arc = decks.context, decks.item.arc
-    vdd, conventions = context.corner.vdd, context.conventions
+    vdd = context.corner.vdd
     jobs = []
     for input_edge, slew in itertools.product(EDGES, slews):
         full = context.full_ramp(slew)
         gate_edge = logic.other(arc.output_edge(input_edge))
         start, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
-        low, high = conventions.slew_lower_rise / 100 * vdd, conventions.slew_upper_rise / 100 * vdd
+        first_level, last_level = slew_levels(context, gate_edge)
         stop = stop_time(full, *store.estimate(arc, arc.output_edge(input_edge), slew, load))
         params = decks.params(
             input_edge=input_edge,
@@ -338,16 +347,23 @@ def gate_ramp_jobs(decks: StageDecks, store: TransitionStore, slews: list[float]
             slew_label=f"{slew:g}",
             ramp=ramp_points(context, full, start, end),
             load=load * context.capacitance,
-            input_threshold=conventions.input_threshold_rise / 100 * vdd,
+            input_threshold=delay_threshold(context, input_edge, "input"),
             gate_threshold=vdd / 2,
-            first_level=low if gate_edge == "rise" else high,
-            last_level=high if gate_edge == "rise" else low,
+            first_level=first_level,
+            last_level=last_level,
             stop=stop * context.time,
             step=stop * context.time / STEPS_PER_WINDOW,
             names=spelled(RAMP_FIGURES),
         )
         jobs.append((input_edge, slew, Job("gate_ramp.sp", params, RAMP_FIGURES, label=decks.label(f"gate-{input_edge}"))))
     return jobs
+
+
+def input_crossing(context, input_edge: str, slew: float) -> float:
+    """Time in seconds at which the input ramp passes its delay threshold."""
+    share = delay_threshold(context, input_edge, "input") / context.corner.vdd
+    rising_share = share if input_edge == "rise" else 1.0 - share
+    return (RAMP_START + context.full_ramp(slew) * rising_share) * context.time
 
 
 def gate_waveform(context, item: StageArc, input_edge: str, slew: float, gate_ramp: dict | None) -> Ramp:
@@ -359,7 +375,7 @@ def gate_waveform(context, item: StageArc, input_edge: str, slew: float, gate_ra
         corners = ramp_points(context, full, start, end)
         return Ramp([time for time, _ in corners], [level for _, level in corners])
     entry = gate_ramp[input_edge][f"{slew:g}"]
-    crossing = (RAMP_START + full / 2) * context.time + entry["delay"]
+    crossing = input_crossing(context, input_edge, slew) + entry["delay"]
     gate_full = entry["transition"] / context.conventions.slew_span
     gate_edge = logic.other(item.arc.output_edge(input_edge))
     gate_start, gate_end = (0.0, vdd) if gate_edge == "rise" else (vdd, 0.0)
@@ -370,7 +386,6 @@ def lumped_check(store: TransitionStore, items: list[StageArc], models: dict, ga
     """Fitted driver into a capacitor against the transistor-level cell into the same capacitor."""
     context = store.context
     store.fill(slews, loads, "lumped-load references")
-    vdd, conventions = context.corner.vdd, context.conventions
     results = {}
     for item in items:
         driver = models[item]
@@ -378,17 +393,15 @@ def lumped_check(store: TransitionStore, items: list[StageArc], models: dict, ga
         for input_edge, slew, load in itertools.product(EDGES, slews, loads):
             output_edge = item.arc.output_edge(input_edge)
             reference = store.values[(item.arc, input_edge, slew, load)]
-            full = context.full_ramp(slew)
-            high, low = conventions.slew_upper_rise / 100 * vdd, conventions.slew_lower_rise / 100 * vdd
-            threshold = (conventions.output_threshold_rise if output_edge == "rise" else conventions.output_threshold_fall) / 100 * vdd
+            low, high = sorted(slew_levels(context, output_edge))
             try:
                 delay, slew_model = delay_and_slew(
                     driver,
                     gate_waveform(context, item, input_edge, slew, gate_ramps.get(item)),
                     load * context.capacitance,
                     reference.window,
-                    (RAMP_START + full / 2) * context.time,
-                    threshold,
+                    input_crossing(context, input_edge, slew),
+                    delay_threshold(context, output_edge, "output"),
                     low,
                     high,
                     output_edge,
