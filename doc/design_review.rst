@@ -60,8 +60,8 @@ Findings on the first plan
      - The driver model is fitted per arc, on the output-stage gate net that toggles under that
        side state, and an arc whose gate swings less than 90 % of VDD is refused.
      - ``tests/test_drivers.py`` chooses A with B = 1 and the internal net with B = 0, from
-       levels worked out by hand and from simulated levels, and refuses a gate that swings
-       short of 90 % of VDD.
+       levels that the test derives from the cell's function and from simulated levels, and
+       refuses a gate that swings short of 90 % of VDD.
    * - 6
      - Cutting the D4 connection coefficients at a threshold let quadrature noise choose the
        stencil length.

@@ -12,6 +12,13 @@ from .kit import CORNERS, Kit, KitError
 from .provenance import core_seconds
 
 
+def _check_leave_out(arguments, doing: str) -> None:
+    named = {f"{cell}/{corner}" for cell in arguments.cells for corner in arguments.corners}
+    unknown = sorted(set(arguments.leave_out) - named)
+    if unknown:
+        raise SystemExit(f"--leave-out names no cell and corner being {doing}: {', '.join(unknown)}")
+
+
 def _characterise(arguments) -> int:
     from .characterise.cell import characterise
     from .liberty.writer import write_library
@@ -23,10 +30,7 @@ def _characterise(arguments) -> int:
     missing = sorted(set(arguments.sample) - set(arguments.cells))
     if missing or (arguments.sample_library and not arguments.sample):
         raise SystemExit(f"sample cells {missing or 'none'} must be among --cells")
-    named = {f"{cell}/{corner}" for cell in arguments.cells for corner in arguments.corners}
-    unknown = sorted(set(arguments.leave_out) - named)
-    if unknown:
-        raise SystemExit(f"--leave-out names no cell and corner being characterised: {', '.join(unknown)}")
+    _check_leave_out(arguments, "characterised")
     sampled = sorted(entry for entry in arguments.leave_out if entry.split("/")[0] in arguments.sample)
     if sampled:
         raise SystemExit(f"--leave-out names a sample cell, which CI rebuilds at every corner: {', '.join(sampled)}")
@@ -81,10 +85,7 @@ def _drivers(arguments) -> int:
     from .provenance import commit
 
     kit = Kit()
-    named = {f"{cell}/{corner}" for cell in arguments.cells for corner in arguments.corners}
-    unknown = sorted(set(arguments.leave_out) - named)
-    if unknown:
-        raise SystemExit(f"--leave-out names no cell and corner being fitted: {', '.join(unknown)}")
+    _check_leave_out(arguments, "fitted")
     out = Path(arguments.out)
     started, wall = core_seconds(), time.time()
     record = {
