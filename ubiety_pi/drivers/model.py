@@ -427,6 +427,12 @@ def lumped_check(store: TransitionStore, items: list[StageArc], models: dict, ga
     return results
 
 
+def _run_grouped(context, groups: dict, title: str) -> dict:
+    """Run every group's jobs on one pool and give each group back its own results."""
+    results = iter(context.run([job for jobs in groups.values() for job in jobs], title))
+    return {key: [next(results) for _ in jobs] for key, jobs in groups.items()}
+
+
 def _ends(values: list[float]) -> list[float]:
     """First, middle and last of an index."""
     return [values[0], values[len(values) // 2], values[-1]]
@@ -452,11 +458,11 @@ def characterise_drivers(cell: str, corner_name: str, root: Path, workers: int |
     fits = {item: fit_stage(decks[item], values) for item, (_, values) in zip(items, sweeps)}
 
     # charge runs and their AC check
-    charge = context.run([job for item in items for job in charge_jobs(decks[item], transfer[item])], "stage charge")
-    admittance = context.run([job for item in items for job in admittance_jobs(decks[item], transfer[item])], "stage admittance")
-    capacitance = {
-        item: capacitances(vdd, charge[4 * k : 4 * k + 4], admittance[2 * k : 2 * k + 2]) for k, item in enumerate(items)
-    }
+    charge = _run_grouped(context, {item: charge_jobs(decks[item], transfer[item]) for item in items}, "stage charge")
+    admittance = _run_grouped(
+        context, {item: admittance_jobs(decks[item], transfer[item]) for item in items}, "stage admittance"
+    )
+    capacitance = {item: capacitances(vdd, charge[item], admittance[item]) for item in items}
 
     # internal gate waveforms
     slews, loads = context.kit.grid(cell, corner_name)
