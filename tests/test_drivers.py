@@ -1,6 +1,5 @@
-"""Output-stage tracing, gate choice, the stage decks and the fitted-driver flow."""
+"""Output-stage tracing, gate choice, and the first landing's output-stage decks kept as the baseline."""
 
-import json
 
 import numpy as np
 import pytest
@@ -8,7 +7,7 @@ import pytest
 from ubiety_pi.characterise import logic
 from ubiety_pi.characterise import cell
 from ubiety_pi.characterise.cell import open_cell
-from ubiety_pi.drivers import library, model, stage
+from ubiety_pi.drivers import DriverError, baseline, stage
 from ubiety_pi.kit import Device, Kit
 from ubiety_pi.spice.runner import SimulationError, Table, read_table
 
@@ -90,11 +89,11 @@ def test_buffer_output_stage_is_the_second_inverter():
 
     # only the stage's own rail terminals move to the stage rails
     node = netlist.node_of("4")
-    lines = {line.split()[0]: line.split() for line in stage.stage_netlist(text, netlist, devices, node).splitlines() if line.startswith("NM")}
+    lines = {line.split()[0]: line.split() for line in stage.stage_netlist(text, netlist, devices, [node]).splitlines() if line.startswith("NM")}
     assert lines["NM1"][3] == "VSS_STAGE" and lines["NM1"][4] == "VSS"
     assert lines["NM6"][3] == "VDD_STAGE" and lines["NM6"][4] == "VDD"
     assert lines["NM0"][1] == "VSS" and lines["NM5"][1] == "VDD"
-    assert stage.stage_ports(netlist, node)[-3:] == ["VDD_STAGE", "VSS_STAGE", node]
+    assert stage.stage_ports(netlist, devices, [node])[-3:] == ["VDD_STAGE", "VSS_STAGE", node]
 
 
 def test_probe_refuses_a_node_ngspice_cannot_name():
@@ -104,7 +103,7 @@ def test_probe_refuses_a_node_ngspice_cannot_name():
 
 def test_capacitance_from_two_ramps_removes_the_stage_current():
     vdd, capacitance, current = 0.7, 1.3e-15, 2e-4
-    first, second = model.CHARGE_RAMPS
+    first, second = baseline.CHARGE_RAMPS
 
     # charge of a held stage: C VDD plus the DC current over twice the ramp time
     def charges(gate_share):
@@ -113,9 +112,9 @@ def test_capacitance_from_two_ramps_removes_the_stage_current():
             for ramp in (first, second)
         ]
 
-    flat = {f"{name}_{k}": value for k in range(model.ADMITTANCE_BIASES) for name, value in
+    flat = {f"{name}_{k}": value for k in range(baseline.ADMITTANCE_BIASES) for name, value in
             (("gate_capacitance", 0.25 * capacitance), ("output_capacitance", capacitance))}
-    found = model.capacitances(vdd, charges(0.25) + charges(0.25), [flat, flat])
+    found = baseline.capacitances(vdd, charges(0.25) + charges(0.25), [flat, flat])
 
     assert found["miller"] == pytest.approx(0.25 * capacitance, rel=1e-9)
     assert found["drain"] == pytest.approx(0.75 * capacitance, rel=1e-9)
@@ -124,16 +123,16 @@ def test_capacitance_from_two_ramps_removes_the_stage_current():
 
 def test_swing_mean_is_the_trapezoid_over_the_biases():
     # a capacitance rising linearly with bias averages to its middle value
-    values = np.linspace(1.0, 3.0, model.ADMITTANCE_BIASES)
-    assert model._swing_mean(values) == pytest.approx(2.0)
-    assert model._swing_mean([1.0, 3.0, 3.0]) == pytest.approx(2.5)
+    values = np.linspace(1.0, 3.0, baseline.ADMITTANCE_BIASES)
+    assert baseline._swing_mean(values) == pytest.approx(2.0)
+    assert baseline._swing_mean([1.0, 3.0, 3.0]) == pytest.approx(2.5)
 
 
 class _Decks:
     def __init__(self, vdd=0.7, pin=False):
         self.context = type("Context", (), {"corner": type("Corner", (), {"vdd": vdd})(), "cell": "CELL"})()
         arc = logic.Arc("Y", "A", (), "positive_unate")
-        self.item = model.StageArc(arc, "A" if pin else "4", "A" if pin else "N_M1_g")
+        self.item = baseline.StageArc(arc, "A" if pin else "4", "A" if pin else "N_M1_g")
 
 
 def test_gate_that_swings_short_of_ninety_percent_is_rejected():
@@ -141,22 +140,22 @@ def test_gate_that_swings_short_of_ninety_percent_is_rejected():
     just_short = np.clip((inputs - 0.3) * 20, 0.0, 0.9 * 0.7 - 1e-3)
     just_over = np.clip((inputs - 0.3) * 20, 0.0, 0.9 * 0.7 + 1e-3)
 
-    assert "swings" in model.gate_transfer(_Decks(), np.array([inputs, just_short]))["rejected"]
-    assert "rejected" not in model.gate_transfer(_Decks(), np.array([inputs, just_over]))
+    assert "swings" in baseline.gate_transfer(_Decks(), np.array([inputs, just_short]))["rejected"]
+    assert "rejected" not in baseline.gate_transfer(_Decks(), np.array([inputs, just_over]))
 
 
 def test_gate_that_turns_back_is_rejected():
     inputs = np.linspace(0.0, 0.7, 281)
     gate = 0.7 * np.sin(np.pi * inputs / 0.7)
 
-    assert "one way" in model.gate_transfer(_Decks(), np.array([inputs, gate]))["rejected"]
+    assert "one way" in baseline.gate_transfer(_Decks(), np.array([inputs, gate]))["rejected"]
 
 
 def test_inverting_transfer_is_inverted_along_the_gate():
     inputs = np.linspace(0.0, 0.7, 281)
     gate = 0.7 - np.clip((inputs - 0.3) * 10, 0.0, 0.7)
 
-    found = model.gate_transfer(_Decks(), np.array([inputs, gate]))
+    found = baseline.gate_transfer(_Decks(), np.array([inputs, gate]))
 
     pairs = np.array(found["pairs"])
     assert np.all(np.diff(pairs[:, 0]) > 0)
@@ -165,15 +164,15 @@ def test_inverting_transfer_is_inverted_along_the_gate():
 
 
 def test_currents_that_do_not_add_up_at_the_output_stop_the_fit():
-    shape = (model.GATE_POINTS, model.DRAIN_POINTS)
+    shape = (baseline.GATE_POINTS, baseline.DRAIN_POINTS)
     gate, output = np.meshgrid(np.linspace(0, 0.7, shape[0]), np.linspace(0, 0.7, shape[1]), indexing="ij")
     down = 1e-3 * np.clip(gate - 0.2, 0, None) * output
     up = 1e-3 * np.clip(0.5 - gate, 0, None) * (0.7 - output)
-    leak = 2 * model.SEPARATION_SHARE * down.max()
+    leak = 2 * baseline.SEPARATION_SHARE * down.max()
     values = np.array([np.zeros(gate.size), *(v.ravel() for v in (gate, output, up, down, down - up + leak))])
 
-    with pytest.raises(model.DriverError, match="outside the traced stage"):
-        model.fit_stage(_Decks(), values)
+    with pytest.raises(DriverError, match="outside the traced stage"):
+        baseline.fit_stage(_Decks(), values)
 
 
 def test_sweep_table_of_a_dc_run_restarts_its_scale(tmp_path):
@@ -189,66 +188,7 @@ def test_sweep_table_of_a_dc_run_restarts_its_scale(tmp_path):
 
 def test_missing_sweep_file_fails(tmp_path):
     with pytest.raises(SimulationError, match="not written"):
-        read_table(tmp_path / "sweep.txt", Table("sweep.txt", model.SWEEP_FIGURES, 540, scale="v-sweep"))
-
-
-def write_model(folder, corner="tt", cell=INVERTER):
-    (folder / corner).mkdir(parents=True)
-    fitted = {"saturation_gain": 1e-3, "linear_gain": 3e-3, "threshold": 0.2, "alpha": 1.2, "sigma": 0.5}
-    arc = {
-        "related": "A",
-        "output": "Y",
-        "side": {},
-        "nmos": {"model": fitted},
-        "pmos": {"model": fitted},
-        "capacitance": {"miller": 1e-15, "drain": 2e-16},
-    }
-    (folder / corner / f"{cell}.json").write_text(json.dumps({"cell": cell, "corner": corner, "vdd": 0.7, "arcs": [arc]}))
-
-
-def test_model_is_read_back(tmp_path):
-    write_model(tmp_path)
-    found = library.read_cell(tmp_path, "tt", INVERTER)
-    driver = library.driver(found, library.find_arc(found, "A", "Y", {}))
-
-    assert driver.miller == 1e-15 and driver.vdd == 0.7
-    assert driver.current(0.0, 0.7) == pytest.approx(0.0)
-
-
-@pytest.mark.parametrize(
-    "corner, cell, message",
-    [("ss", INVERTER, "corner ss"), ("tt", BUFFER, f"{BUFFER} at tt"), ("tt", "nokit_cell", "nokit_cell")],
-)
-def test_missing_corner_or_cell_model_fails(tmp_path, corner, cell, message):
-    write_model(tmp_path)
-    with pytest.raises(library.ModelError, match=message):
-        library.read_cell(tmp_path, corner, cell)
-
-
-def test_garbled_or_incomplete_model_fails(tmp_path):
-    write_model(tmp_path)
-    path = tmp_path / "tt" / f"{INVERTER}.json"
-    found = json.loads(path.read_text())
-
-    with pytest.raises(library.ModelError, match="no fitted arc"):
-        library.find_arc(found, "A", "Y", {"B": 1})
-    del found["arcs"][0]["capacitance"]
-    with pytest.raises(library.ModelError, match="incomplete"):
-        library.driver(found, found["arcs"][0])
-    path.write_text("{ not json")
-    with pytest.raises(library.ModelError, match="cannot be read"):
-        library.read_cell(tmp_path, "tt", INVERTER)
-
-
-@pytest.mark.spice
-def test_xor_stage_arcs_from_simulated_levels(tmp_path):
-    context = open_cell(XOR, "tt", tmp_path)
-    _, netlist = netlist_of(XOR)
-    devices = {"Y": stage.output_stage(netlist, "Y")}
-
-    chosen = {(item.arc.related, item.arc.side): item.gate_net for item in model.stage_arcs(context, netlist, devices)}
-
-    assert chosen == {("A", (("B", 0),)): "5", ("A", (("B", 1),)): "A", ("B", (("A", 0),)): "5", ("B", (("A", 1),)): "B"}
+        read_table(tmp_path / "sweep.txt", Table("sweep.txt", baseline.SWEEP_FIGURES, 540, scale="v-sweep"))
 
 
 @pytest.mark.spice
@@ -256,13 +196,13 @@ def test_miller_capacitance_from_charge_agrees_with_ac_admittance(tmp_path):
     context = open_cell(INVERTER, "tt", tmp_path)
     _, netlist = netlist_of(INVERTER)
     devices = {"Y": stage.output_stage(netlist, "Y")}
-    (item,) = model.stage_arcs(context, netlist, devices)
-    decks = model.StageDecks(context, netlist, devices, item)
+    item = baseline.StageArc(logic.Arc("Y", "A", (), "negative_unate"), "A", "A")
+    decks = baseline.StageDecks(context, netlist, devices, item)
     transfer = {"pairs": [(0.0, 0.0), (0.7, 0.7)]}
 
-    charge = context.run(model.charge_jobs(decks, transfer), "charge")
-    admittance = context.run(model.admittance_jobs(decks, transfer), "admittance")
-    found = model.capacitances(context.corner.vdd, charge, admittance)
+    charge = context.run(baseline.charge_jobs(decks, transfer), "charge")
+    admittance = context.run(baseline.admittance_jobs(decks, transfer), "admittance")
+    found = baseline.capacitances(context.corner.vdd, charge, admittance)
 
     # both ways agree to 2 %, which a factor of 2 or a lost tail of charge would break
     assert found["miller"] == pytest.approx(found["miller_ac"], rel=0.02)
@@ -276,8 +216,8 @@ def test_gate_ramp_deck_times_an_rc_gate(tmp_path, input_edge):
     context = open_cell(INVERTER, "tt", tmp_path)
     _, netlist = netlist_of(INVERTER)
     devices = {"Y": stage.output_stage(netlist, "Y")}
-    (item,) = model.stage_arcs(context, netlist, devices)
-    decks = model.StageDecks(context, netlist, devices, model.StageArc(item.arc, "4", "N_M1_g"))
+    item = baseline.StageArc(logic.Arc("Y", "A", (), "negative_unate"), "A", "A")
+    decks = baseline.StageDecks(context, netlist, devices, baseline.StageArc(item.arc, "4", "N_M1_g"))
 
     # a stand-in cell whose gate net is the input through 1 kOhm into 1 fF, the sense of an
     # inverting arc's output-stage gate; on a ramp much slower than RC the gate lags the input
@@ -288,7 +228,7 @@ cgate gate 0 1f
 rout Y 0 1meg
 .ends"""
     store = cell.TransitionStore(context, [item.arc])
-    ((edge, slew, job),) = [entry for entry in model.gate_ramp_jobs(decks, store, [40.0], 5.76) if entry[0] == input_edge]
+    ((edge, slew, job),) = [entry for entry in baseline.gate_ramp_jobs(decks, store, [40.0], 5.76) if entry[0] == input_edge]
 
     (figures,) = context.run([job], "gate ramp")
 
@@ -301,12 +241,12 @@ rout Y 0 1meg
 def test_internal_gate_waveform_keeps_its_measured_delay_and_transition(tmp_path, input_edge):
     context = open_cell(INVERTER, "tt", tmp_path)
     arc = logic.Arc("Y", "A", (), "negative_unate")
-    item = model.StageArc(arc, "4", "N_M1_g")
+    item = baseline.StageArc(arc, "4", "N_M1_g")
     delay, transition = 3e-12, 12e-12
-    ramp = model.gate_waveform(context, item, input_edge, 40.0, {input_edge: {"40": {"delay": delay, "transition": transition}}})
+    ramp = baseline.gate_waveform(context, item, input_edge, 40.0, {input_edge: {"40": {"delay": delay, "transition": transition}}})
 
     vdd = context.corner.vdd
-    crossing = (model.RAMP_START + context.full_ramp(40.0) / 2) * context.time + delay
+    crossing = (baseline.RAMP_START + context.full_ramp(40.0) / 2) * context.time + delay
     rising = input_edge == "rise"
     assert ramp.voltage(crossing) == pytest.approx(vdd / 2)
     low, high = ramp.voltage(crossing - 0.4 * transition / 0.8), ramp.voltage(crossing + 0.4 * transition / 0.8)
@@ -315,8 +255,8 @@ def test_internal_gate_waveform_keeps_its_measured_delay_and_transition(tmp_path
 
 def test_pin_gate_waveform_is_the_input_ramp(tmp_path):
     context = open_cell(INVERTER, "tt", tmp_path)
-    item = model.StageArc(logic.Arc("Y", "A", (), "negative_unate"), "A", "A")
-    ramp = model.gate_waveform(context, item, "fall", 40.0, None)
+    item = baseline.StageArc(logic.Arc("Y", "A", (), "negative_unate"), "A", "A")
+    ramp = baseline.gate_waveform(context, item, "fall", 40.0, None)
 
     corners = cell.ramp_points(context, context.full_ramp(40.0), context.corner.vdd, 0.0)
     assert list(zip(ramp.times, ramp.voltages)) == corners

@@ -105,10 +105,11 @@ def _drivers(arguments) -> int:
             folder.mkdir(parents=True, exist_ok=True)
             (folder / f"{cell}.json").write_text(json.dumps(model, indent=1))
             record["cells"][f"{cell}/{corner}"] = {"core_seconds": core_seconds() - cell_started, "wall_seconds": model["seconds"]}
-            worst = max((point for arc in model["arcs"] for point in arc["lumped"]), key=_lumped_share)
+            worst = max((point for arc in model["arcs"] for point in arc["lumped"]["table"]), key=_lumped_share)
             print(
-                f"{cell} {corner}: {len(model['arcs'])} arcs fitted, {len(model['rejected'])} rejected, worst lumped-load "
-                f"share {_lumped_share(worst):.2f} ({worst['input_edge']} input, slew {worst['slew']:g}, load {worst['load']:g})"
+                f"{cell} {corner}: {len(model['arcs'])} arcs modelled, {len(model['rejected'])} rejected, worst lumped-load "
+                f"share of the table currents {_lumped_share(worst):.2f} ({worst['input_edge']} input, slew {worst['slew']:g}, "
+                f"load {worst['load']:g})"
             )
             for rejected in model["rejected"]:
                 print(f"{cell} {corner}: {rejected['arc']} rejected, {rejected['reason']}")
@@ -141,7 +142,7 @@ def main(argv: list[str] | None = None) -> int:
     )
     characterise.set_defaults(handler=_characterise)
 
-    drivers = commands.add_parser("drivers", help="fit the output stage of every arc and write build/drivers/CORNER/CELL.json")
+    drivers = commands.add_parser("drivers", help="model every arc as its chain of stages and write build/drivers/CORNER/CELL.json")
     drivers.add_argument("--cells", nargs="+", required=True)
     drivers.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
     drivers.add_argument("--build", default="build")
@@ -189,7 +190,7 @@ def _refusals() -> tuple[type[Exception], ...]:
     # The except clause calls this only once a handler has raised, so the reports and the
     # map command do not load the ngspice runner and jinja2 just to start.
     from .characterise.logic import LogicError
-    from .drivers.model import DriverError
+    from .drivers import DriverError
     from .drivers.stage import StageError
     from .spice.runner import SimulationError
 

@@ -11,6 +11,7 @@ from pathlib import Path
 
 from ..characterise.logic import side_label
 from ..characterise.tables import BOUND_PERCENT, BOUND_PS
+from ..drivers.table import LIMIT_SHARE
 from ..provenance import described
 from .lines_report import fixed
 from .records import OPTIONAL_NUMBER, AnyLength, walk
@@ -20,21 +21,36 @@ NO_SIDE_INPUTS = side_label(())
 UNITS = {"time": "1ps", "capacitance": "1ff"}
 REGIONS = ("linear", "saturation")
 DEVICES = ("nmos", "pmos")
-CAPACITANCES = ("miller", "drain")
+LAWS = ("printed", "smooth")
+MODELS = ("first_landing", "printed", "smooth", "table", "table_symmetric")
+SUMMARY_MODELS = ("first_landing", "printed", "smooth", "table")
+TIE_MODELS = ("table", "table_symmetric")
+WRITTEN_MODEL = "table"
 
-DEVICE = {"errors": {region: {"worst_pct": OPTIONAL_NUMBER} for region in REGIONS}}
+ERRORS = {region: {"worst_pct": OPTIONAL_NUMBER} for region in REGIONS}
+TABLE = {
+    "coarse": [int],
+    "interpolation_error_pct": float,
+    "laws": {law: {device: {"errors": ERRORS} for device in DEVICES} for law in LAWS},
+}
+STAGE = {"net": str, "gate": str, "held": AnyLength(str)}
 POINT = {"input_edge": str, "slew": float, "load": float, "delay_share": float, "transition_share": float}
 ARC = {
     "related": str,
     "output": str,
     "side_label": str,
-    "gate": {"net": str, "pin": bool},
-    "nmos": DEVICE,
-    "pmos": DEVICE,
-    "capacitance": {"miller": float, "drain": float, "miller_ac": float, "drain_ac": float},
-    "lumped": [POINT],
+    "chain": [STAGE],
+    "capacitance": {"nets": [str], "matrix": [[float]], "ac": [[OPTIONAL_NUMBER]]},
+    "lumped": {model: [POINT] for model in MODELS},
 }
-CELL = {"cell": str, "corner": str, "units": {"time": str, "capacitance": str}, "arcs": AnyLength(ARC), "rejected": AnyLength({"arc": str, "reason": str})}
+CELL = {
+    "cell": str,
+    "corner": str,
+    "units": {"time": str, "capacitance": str},
+    "tables": AnyLength(TABLE),
+    "arcs": AnyLength(ARC),
+    "rejected": AnyLength({"arc": str, "reason": str}),
+}
 RUN = {"command": str, "commit": str, "left_out": AnyLength(str), "cells": {}, "wall_seconds": float, "core_seconds": float}
 
 
@@ -71,43 +87,119 @@ def arc_name(arc: dict) -> str:
     return name if arc["side_label"] == NO_SIDE_INPUTS else f"{name} {arc['side_label']}"
 
 
-def worst(values, digits: int, signed: bool = False) -> str:
+def worst(values, digits: int) -> str:
     """The value of largest magnitude, or none where a region or a cell has no value at all."""
     values = [value for value in values if value is not None]
-    return fixed(max(values, key=abs), digits, signed) if values else "none"
+    return fixed(max(values, key=abs), digits) if values else "none"
 
 
-def ac_difference(arc: dict, name: str) -> float:
-    """AC less charge result, as a share of the stage's C_m + C_d.
+def share(point: dict) -> float:
+    return max(point["delay_share"], point["transition_share"])
 
-    C_m can be near zero or below it, where the held output moves another stage whose
-    coupling back to the gate cancels the stage's own, so it is no base for a share.
+
+def within(points: list[dict]) -> str:
+    return f"{sum(share(point) <= 1.0 for point in points)}/{len(points)}"
+
+
+def ac_difference(arc: dict) -> float:
+    """Largest |AC - charge| of the matrix, in percent of the diagonal entry of the net that takes the charge.
+
+    The AC runs do not drive the pin, so its column holds no AC value.
     """
-    capacitance = arc["capacitance"]
-    return 100.0 * (capacitance[f"{name}_ac"] - capacitance[name]) / (capacitance["miller"] + capacitance["drain"])
+    matrix, ac = arc["capacitance"]["matrix"], arc["capacitance"]["ac"]
+    size = len(matrix)
+    return max(
+        100.0 * abs(ac[row][column] - matrix[row][column]) / matrix[row][row]
+        for row in range(size)
+        for column in range(size)
+        if ac[row][column] is not None
+    )
 
 
-def arc_row(cell: str, arc: dict) -> str:
-    gate = arc["gate"]["net"] + (" (pin)" if arc["gate"]["pin"] else "")
-    errors = [worst([arc[device]["errors"][region]["worst_pct"]], 1) for device in DEVICES for region in REGIONS]
-    farads = [fixed(arc["capacitance"][name] * 1e15, 3) for name in CAPACITANCES]
-    differences = [fixed(ac_difference(arc, name), 2, signed=True) for name in CAPACITANCES]
-    shares = [worst((point[field] for point in arc["lumped"]), 2) for field in ("delay_share", "transition_share")]
-    return "| " + " | ".join([cell, arc_name(arc), gate, *errors, *farads, *differences, *shares]) + " |"
+def chain_text(arc: dict) -> str:
+    stages = arc["chain"]
+    text = " -> ".join([stages[0]["gate"], *(stage["net"] for stage in stages)])
+    holds = [f"stage {stage['net']} holds {', '.join(stage['held'])}" for stage in stages if stage["held"]]
+    return f"{text} ({' and '.join(holds)})" if holds else text
+
+
+def span(values: list[int]) -> str:
+    if not values:
+        return "none"
+    return str(min(values)) if min(values) == max(values) else f"{min(values)} to {max(values)}"
+
+
+def row(cells: list[str]) -> str:
+    return "| " + " | ".join(cells) + " |"
 
 
 def summary_row(record: dict) -> str:
     arcs = record["arcs"]
-    errors = [worst((arc[device]["errors"][region]["worst_pct"] for arc in arcs for device in DEVICES), 1) for region in REGIONS]
-    differences = [worst((ac_difference(arc, name) for arc in arcs), 2, signed=True) for name in CAPACITANCES]
-    largest, set_by = "none", ""
-    points = [(max(point["delay_share"], point["transition_share"]), arc, point) for arc in arcs for point in arc["lumped"]]
-    if points:
-        share, arc, point = max(points, key=lambda entry: entry[0])
-        largest = fixed(share, 2)
+    cells = [record["cell"], record["corner"], str(len(arcs)), str(len(record["rejected"]))]
+    for model in SUMMARY_MODELS:
+        points = [point for arc in arcs for point in arc["lumped"][model]]
+        cells += [worst((share(point) for point in points), 2), within(points)]
+
+    # the point that sets the written model's worst
+    ranked = [(share(point), arc, point) for arc in arcs for point in arc["lumped"][WRITTEN_MODEL]]
+    set_by = ""
+    if ranked:
+        _, arc, point = max(ranked, key=lambda entry: entry[0])
         set_by = f"{arc_name(arc)}, {point['input_edge']} input, {point['slew']:g} ps, {point['load']:g} fF"
-    counts = [str(len(arcs)), str(len(record["rejected"]))]
-    return "| " + " | ".join([record["cell"], record["corner"], *counts, *errors, *differences, largest, set_by]) + " |"
+    return row([*cells, set_by])
+
+
+def stage_row(record: dict) -> str:
+    tables = record["tables"]
+    cells = [
+        record["cell"],
+        record["corner"],
+        str(len(tables)),
+        span([table["coarse"][0] for table in tables]),
+        span([table["coarse"][1] for table in tables]),
+        worst((table["interpolation_error_pct"] for table in tables), 3),
+    ]
+    for region in REGIONS:
+        for law in LAWS:
+            errors = (table["laws"][law][device]["errors"][region]["worst_pct"] for table in tables for device in DEVICES)
+            cells.append(worst(errors, 1))
+    return row(cells)
+
+
+def arc_row(cell: str, arc: dict) -> str:
+    shares = [worst((share(point) for point in arc["lumped"][model]), 2) for model in MODELS]
+    return row([cell, arc_name(arc), chain_text(arc), *shares, fixed(ac_difference(arc), 2)])
+
+
+def tie_row(record: dict) -> str:
+    cells = [record["cell"], record["corner"]]
+    for model in TIE_MODELS:
+        points = [point for arc in record["arcs"] for point in arc["lumped"][model]]
+        cells += [worst((share(point) for point in points), 2), within(points)]
+    return row(cells)
+
+
+def _check(record: dict, name: str) -> None:
+    """Shapes that walk cannot see, such as grid sizes, square matrices and the diagonal the AC share divides by."""
+    if record["units"] != UNITS:
+        raise ReportError(f"{name}: units are {record['units']}, and the report prints ps and fF")
+    if not record["arcs"] and not record["rejected"]:
+        raise ReportError(f"{name}: no arc was modelled or rejected")
+    if record["arcs"] and not record["tables"]:
+        raise ReportError(f"{name}: arcs are modelled, and no stage table is given")
+    for index, table in enumerate(record["tables"]):
+        if len(table["coarse"]) != 2:
+            raise ReportError(f"{name}: tables[{index}].coarse = {table['coarse']} is not a gate and an output line count")
+    for index, arc in enumerate(record["arcs"]):
+        capacitance = arc["capacitance"]
+        size = len(capacitance["nets"])
+        for field in ("matrix", "ac"):
+            if len(capacitance[field]) != size or any(len(line) != size for line in capacitance[field]):
+                raise ReportError(f"{name}: arcs[{index}].capacitance.{field} is not {size} by {size}, one line per net")
+        if any(capacitance["matrix"][net][net] <= 0 for net in range(size)):
+            raise ReportError(f"{name}: arcs[{index}].capacitance.matrix has a net whose own capacitance is not positive")
+        if all(value is None for line in capacitance["ac"] for value in line):
+            raise ReportError(f"{name}: arcs[{index}].capacitance.ac gives no entry")
 
 
 def _ordered(run: dict, cells: list[dict]) -> list[dict]:
@@ -119,13 +211,7 @@ def _ordered(run: dict, cells: list[dict]) -> list[dict]:
         walk(record, CELL, name, ReportError)
         if name not in keys or name in found:
             raise ReportError(f"{name} is not among the cells of run.json, or comes twice")
-        if record["units"] != UNITS:
-            raise ReportError(f"{name}: units are {record['units']}, and the report prints ps and fF")
-        if not record["arcs"] and not record["rejected"]:
-            raise ReportError(f"{name}: no arc was fitted or rejected")
-        for index, arc in enumerate(record["arcs"]):
-            if arc["capacitance"]["miller"] + arc["capacitance"]["drain"] <= 0:
-                raise ReportError(f"{name}: arcs[{index}] has a charge C_m + C_d that is not positive")
+        _check(record, name)
         found[name] = record
     missing = [key for key in keys if key not in found]
     if missing:
@@ -146,42 +232,88 @@ def render(run: dict, cells: list[dict]) -> str:
     corners = list(dict.fromkeys(record["corner"] for record in cells))
 
     lines = [
-        "# Fitted drivers",
+        "# Driver models",
         "",
-        "Per arc and corner, the pull-up and pull-down currents of the output stage are fitted to the "
-        "modified alpha-power law of the MRTD paper (Section 3.2), and C_m and C_d come from charge runs "
-        "on the same stage. One DC sweep point in four is held back from each fit, and the errors are "
-        "taken on those points in percent of the device's on-current. The fitted driver is also run into "
-        "a lumped capacitor beside the transistor-level cell. Its share of the bound, "
-        f"{BOUND_PERCENT:g} % or {BOUND_PS:g} ps, whichever is larger, is reported here and gates nothing.",
+        "The driver of an arc is the chain of stages that the arc passes through from the input pin to the output, "
+        "integrated as one system of node equations. The current of each stage is its own DC current, swept past "
+        "both rails and committed as a coarse table that is read through a bicubic spline. This current-source "
+        "form is the model we write. The modified alpha-power law of the MRTD paper (Section 3.2) is fitted beside "
+        "it to the same sweeps, once as printed and once with a smooth turn-on. The nets of the chain are tied by "
+        "a capacitance matrix from transient charge runs, checked against an AC admittance run. Each model is run "
+        "into a lumped capacitor beside the transistor-level cell, and its share of the bound, "
+        f"{BOUND_PERCENT:g} % or {BOUND_PS:g} ps, whichever is larger, is reported here. A point is within the "
+        "bound when its delay and slew shares are both at most 1.",
         "",
-        f"Fitted by `{run['command']}` at commit {described(run['commit'])} in {run['wall_seconds'] / 60:.1f} "
+        "| model | stages | current | ties |",
+        "|---|---|---|---|",
+        "| first landing | output stage only, its gate a straight ramp with the delay and slew measured once per "
+        "input slew at the middle load | printed law | C_m and C_d of the output stage |",
+        "| printed law | chain | printed law | matrix |",
+        "| smooth law | chain | law with smooth turn-on | matrix |",
+        "| table | chain | table | matrix as measured from both sides |",
+        "| symmetric ties | chain | table | each tie as measured with the later net ramped |",
+        "",
+        f"Modelled by `{run['command']}` at commit {described(run['commit'])} in {run['wall_seconds'] / 60:.1f} "
         f"minutes of wall time and {run['core_seconds'] / 60:.1f} core minutes, and written by `ubiety-pi report-drivers`.",
         "",
         "## Summary",
         "",
-        "Each worst is taken over every fitted arc of the cell and, for the errors, over both devices. "
-        "The AC difference is the AC admittance's value less the charge runs', as a share of C_m + C_d.",
+        "Each worst share is taken over every modelled arc of the cell and every point of its lumped-load check, "
+        "and the count beside it gives the points within the bound.",
         "",
-        "| cell | corner | arcs fitted | rejected | worst linear error (%) | worst saturation error (%) "
-        "| C_m AC difference (%) | C_d AC difference (%) | lumped share | set by |",
+        "| cell | corner | arcs modelled | rejected | first landing | within | printed law | within | smooth law "
+        "| within | table | within | table worst set by |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        *(summary_row(record) for record in cells),
+        "",
+        "## Stage tables",
+        "",
+        "The interpolation error is the worst error of a committed table on the grid lines held back from it, in "
+        f"percent of the stage's on-current, and the limit is {100.0 * LIMIT_SHARE:g} %. The law errors are taken "
+        "on the same lines, in percent of each device's on-current, and each is the worst over both devices and "
+        "every table of the cell.",
+        "",
+        "| cell | corner | tables | gate lines | output lines | interpolation error (%) | linear, printed (%) "
+        "| linear, smooth (%) | saturation, printed (%) | saturation, smooth (%) |",
         "|---|---|---|---|---|---|---|---|---|---|",
+        *(stage_row(record) for record in cells),
     ]
-    lines += [summary_row(record) for record in cells]
+
+    lines += [
+        "",
+        "## Arcs",
+        "",
+        "The chain runs from the input pin through the output net of each stage. A net that toggles under the arc "
+        "and is held at its final level in a stage is named after the chain. Each share is the worst of the arc's "
+        "points. The AC difference is the largest difference between an entry of the AC run's matrix and the same "
+        "entry from the charge runs, in percent of the diagonal entry of the net that takes the charge.",
+    ]
 
     # one table per corner
     for corner in corners:
         rows = [arc_row(record["cell"], arc) for record in cells if record["corner"] == corner for arc in record["arcs"]]
-        lines += ["", f"## Arcs at {corner}", ""]
+        lines += ["", f"### At {corner}", ""]
         if not rows:
-            lines.append(f"No arc was fitted at {corner}.")
+            lines.append(f"No arc was modelled at {corner}.")
             continue
         lines += [
-            "| cell | arc | gate net | NMOS linear (%) | NMOS saturation (%) | PMOS linear (%) | PMOS saturation (%) "
-            "| C_m (fF) | C_d (fF) | C_m AC (%) | C_d AC (%) | delay share | slew share |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+            "| cell | arc | chain | first landing | printed law | smooth law | table | symmetric ties | AC difference (%) |",
+            "|---|---|---|---|---|---|---|---|---|",
             *rows,
         ]
+
+    lines += [
+        "",
+        "## Ties between nets",
+        "",
+        "The table model takes each tie as measured from both sides, so the charge into one net per volt on the "
+        "other need not match its reverse, and it is the form we keep. The symmetric form takes the tie between "
+        "two nets as measured with the later net ramped, in both directions, as the first landing's C_m was.",
+        "",
+        "| cell | corner | table | within | symmetric ties | within |",
+        "|---|---|---|---|---|---|",
+        *(tie_row(record) for record in cells),
+    ]
 
     rejected = [(record, entry) for record in cells for entry in record["rejected"]]
     lines += ["", "## Rejected arcs", ""]

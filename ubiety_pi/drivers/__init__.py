@@ -1,1 +1,5 @@
-"""Fitted driver models: the output stage of each arc in the modified alpha-power law."""
+"""Driver models: each arc's chain of stages, with table currents and the modified alpha-power law beside them."""
+
+
+class DriverError(Exception):
+    pass

@@ -140,7 +140,14 @@ def delay_and_slew(
     if not slew_low < slew_high:
         raise LumpedError(f"slew_low must be below slew_high, got {slew_low:g} V and {slew_high:g} V")
     waveform = respond(driver, gate, load, stop, start)
+    return measure(waveform, input_crossing, output_threshold, slew_low, slew_high, output_edge)
 
+
+def measure(
+    waveform: Waveform, input_crossing: float, output_threshold: float,
+    slew_low: float, slew_high: float, output_edge: str,
+) -> tuple[float, float]:
+    """Delay and slew of an output waveform, read as delay_and_slew reads them."""
     first, last = (slew_low, slew_high) if output_edge == "rise" else (slew_high, slew_low)
     delay = crossing(waveform, output_threshold, output_edge) - input_crossing
     slew = crossing(waveform, last, output_edge) - crossing(waveform, first, output_edge)

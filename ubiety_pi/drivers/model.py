@@ -1,101 +1,44 @@
-"""Fitted driver models of one cell at one corner, from our own ngspice runs.
+"""Driver models of one cell at one corner: each arc's chain of stages, from our own ngspice runs.
 
-Per arc, the output stage is swept in DC with its gate net forced and its own rails, so that the
-pull-up and pull-down currents are read apart, and each current is fitted to the modified
-alpha-power law. C_m and C_d come from charge runs on the same stage and are held to an AC
-admittance. The model into a lumped capacitor is then set beside the transistor-level cell.
+Every stage of an arc's chain is swept past both rails, and its net current is kept as a
+bicubic table, the current-source form we write. The modified alpha-power law, as printed and
+with a smooth turn-on, is fitted to the same sweeps beside it. The capacitance matrix of the
+chain's nets comes from charge runs held to an AC run. Each model is then run into lumped loads
+against the transistor-level cell, beside the first landing's output-stage model.
 """
 
 from __future__ import annotations
 
 import itertools
+import os
 import time
-from dataclasses import dataclass
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.constants import zero_Celsius
 
 from ..characterise import logic
-from ..characterise.cell import (
-    EDGES,
-    STEPS_PER_WINDOW,
-    TransitionStore,
-    delay_threshold,
-    open_cell,
-    ramp_points,
-    slew_levels,
-    static_states,
-)
-from ..characterise.tables import BOUND_PERCENT, BOUND_PS, RAMP_START, allowed_error, stop_time
+from ..characterise.cell import EDGES, TransitionStore, delay_threshold, open_cell, slew_levels, static_states
+from ..characterise.tables import BOUND_PERCENT, BOUND_PS, allowed_error
 from ..kit import Kit
-from ..spice.runner import Job, Table, spelled
+from ..spice.runner import Job, spelled
+from . import DriverError
+from . import baseline, library
+from . import decks as chain_decks
 from . import stage as stages
-from .alpha_power import Driver
-from .fit import FitError, fit_device
-from .lumped import LumpedError, Ramp, delay_and_slew
+from .alpha_power import FORMS, Driver
+from .baseline import STAGE_SHUNT
+from .chain import delay_and_slew as chain_delay_and_slew
+from .decks import ChainArc, StageSweep
+from .fit import FitError, fit_device, held_lines
+from .lumped import LumpedError
+from .lumped import delay_and_slew as lumped_delay_and_slew
+from .table import TableError, coarsest
 
-# The stage decks put 10 GOhm from every node to ground, where the characterisation decks have
-# 1e15 Ohm. FAx1_ASAP7_75t_R finds no operating point at some points of its sweeps with more (CI
-# at 0.595 V with A and B high, at tt). A node at VDD then leaks 70 pA, under 1e-5 of the
-# on-current of any stage fitted here.
-STAGE_SHUNT = 1e10
+# A swept level counts as on a rail within this, since ngspice's sweep lands a rounding error off it
+RAIL_SLACK = 1e-6
 
-GATE_POINTS = 15
-DRAIN_POINTS = 36
-
-# A gate that swings less than this share of VDD in the DC transfer is not what switches the arc
-GATE_SWING_SHARE = 0.9
-
-# The input sweep of the DC transfer, in steps per VDD; an inverter's transfer in this kit
-# crosses the rails within about 0.1 V of input, so 280 steps put some 40 points on it
-TRANSFER_STEPS = 280
-
-# Gate and input pairs given to the input's B source in the sweep
-TRANSFER_POINTS = 57
-
-# The DC currents at the output must add up to within this share of the on-current, or a
-# device outside the traced stage carries current to the output
-SEPARATION_SHARE = 1e-3
-
-# Output ramps of the two charge runs. Each run holds the output for as long again after its
-# ramp, since the gate net's RC passes charge with a lag of about 0.4 ps and a window that ends
-# with the ramp missed 5 % of C_m at 5 ps. The DC current of the held stage then adds charge in
-# proportion to the ramp time, and the two times take it out.
-CHARGE_RAMPS = (10e-12, 20e-12)
-CHARGE_STEPS = 2000
-ADMITTANCE_FREQUENCY = 1e9
-
-# Output biases of the AC check, 5 mV apart at tt. Where the held output switches another stage
-# of the cell, as CON switches SN in FAx1_ASAP7_75t_R, the coupling back to the gate peaks within
-# some 20 mV. On its CI to CON arc at tt, 15 biases put C_m 0.17 fF below the charge runs, and
-# 141 and 561 biases both 0.05 fF above them.
-ADMITTANCE_BIASES = 141
-
-SWEEP_FIGURES = ("gate", "output", "pull_up", "pull_down", "into_output")
-CHARGE_FIGURES = ("gate_charge", "output_charge")
-ADMITTANCE_FIGURES = ("gate_capacitance", "output_capacitance")
-RAMP_FIGURES = ("delay", "transition")
-
-
-class DriverError(Exception):
-    pass
-
-
-@dataclass(frozen=True)
-class StageArc:
-    """One arc's output stage: the arc, the gate net that switches it and where decks reach that net."""
-
-    arc: logic.Arc
-    gate_net: str
-    gate_node: str
-
-    @property
-    def gate_is_pin(self) -> bool:
-        return self.gate_net == self.arc.related.upper()
-
-    @property
-    def name(self) -> str:
-        return f"{self.arc.related}->{self.arc.output} {self.arc.side_label}"
 
 
 def _levels(context, netlist, nets: list[str]) -> list[dict[str, int]]:
@@ -116,315 +59,45 @@ def _levels(context, netlist, nets: list[str]) -> list[dict[str, int]]:
     return [{net: logic.logic_level(result[f"level_{j}_{k}"], vdd) for j, net in enumerate(nets)} for k in range(len(vectors))]
 
 
-def stage_arcs(context, netlist, stage_of: dict) -> list[StageArc]:
-    """Every arc with its gate net, which must be the same for both input edges."""
-    nets = sorted({net for stage in stage_of.values() for net in stages.gate_nets(netlist, stage)})
+def chain_arcs(context, netlist: stages.Netlist) -> list[ChainArc]:
+    """Every arc with its chain, which must be the same for both input edges."""
+    nets = sorted({netlist.net(device.gate) for device in netlist.devices})
     levels = _levels(context, netlist, nets)
     by_vector = {tuple(sorted(v.items())): levels[k] for k, v in enumerate(logic.vectors(context.inputs))}
     table, _ = static_states(context)
     functions = context.kit.function(context.cell, context.corner.name)
     for output in context.outputs:
         logic.check_function(table[output], functions[output], output)
-    arcs = logic.arcs(table, context.inputs)
-    chosen = []
-    for arc in arcs:
-        gates = set()
+        for vector, level in table[output]:
+            by_vector[tuple(sorted(vector.items()))][output.upper()] = level
+
+    found = []
+    for arc in logic.arcs(table, context.inputs):
+        low = by_vector[tuple(sorted({**dict(arc.side), arc.related: 0}.items()))]
+        high = by_vector[tuple(sorted({**dict(arc.side), arc.related: 1}.items()))]
+        traced = {}
         for input_edge in EDGES:
-            start, end = (0, 1) if input_edge == "rise" else (1, 0)
-            before = by_vector[tuple(sorted({**dict(arc.side), arc.related: start}.items()))]
-            after = by_vector[tuple(sorted({**dict(arc.side), arc.related: end}.items()))]
-            edge = arc.output_edge(input_edge)
-            gates.add(stages.choose_gate(netlist, stage_of[arc.output], arc.output, before, after, edge, context.inputs))
-        if len(gates) != 1:
-            raise DriverError(f"{context.cell} {arc.related}->{arc.output} {arc.side_label}: the edges switch through {sorted(gates)}")
-        net = gates.pop()
-        node = arc.related if net == arc.related.upper() else netlist.node_of(net)
-        chosen.append(StageArc(arc, net, node))
-    return chosen
-
-
-class StageDecks:
-    """Parameters shared by the decks of one arc's output stage."""
-
-    def __init__(self, context, netlist, stage_of, item: StageArc):
-        self.context = context
-        self.item = item
-        stage = stage_of[item.arc.output]
-        self.netlist_text = stages.stage_netlist(context.netlist, netlist, stage, item.gate_node)
-        ports = stages.stage_ports(netlist, item.gate_node)
-        rails = {value: value.lower() for value in stages.STAGE_RAILS.values()}
-        self.gate = item.arc.related if item.gate_is_pin else "gate"
-        exposed = {} if item.gate_is_pin else {item.gate_node: "gate"}
-        self.ports = [rails.get(port, exposed.get(port, port)) for port in ports]
-
-    def params(self, **more) -> dict:
-        context, arc = self.context, self.item.arc
-        return {
-            **context.base_params(),
-            "stage_shunt": STAGE_SHUNT,
-            "netlist": self.netlist_text,
-            "ports": self.ports,
-            "related": arc.related,
-            "output": arc.output,
-            "side": {pin: context.level(bit) for pin, bit in arc.side},
-            "side_label": arc.side_label,
-            "gate_net": self.item.gate_net,
-            "gate": self.gate,
-            **more,
-        }
-
-    def label(self, what: str) -> str:
-        arc = self.item.arc
-        side = "".join(f"{pin}{bit}" for pin, bit in arc.side)
-        return f"{self.context.cell}-{arc.related}-{arc.output}-{side}-{what}"
-
-
-def transfer_job(decks: StageDecks) -> Job:
-    vdd = decks.context.corner.vdd
-    step = vdd / TRANSFER_STEPS
-    table = Table("transfer.txt", ("gate",), TRANSFER_STEPS + 1, scale="v-sweep")
-    params = decks.params(
-        output_level=vdd / 2,
-        input_stop=vdd + step / 2,
-        input_step=step,
-        table=table.file,
-        names=spelled(table.columns),
-    )
-    return Job("stage_transfer.sp", params, (), label=decks.label("transfer"), windowed=False, table=table)
-
-
-def gate_transfer(decks: StageDecks, values: np.ndarray) -> dict:
-    """Gate swing, and input levels along the transfer, from the transfer table."""
-    vdd = decks.context.corner.vdd
-    inputs, gate = values[0], values[1]
-    swing = float(gate.max() - gate.min())
-    found = {"low": float(gate.min()), "high": float(gate.max()), "swing": swing}
-    if swing < GATE_SWING_SHARE * vdd:
-        found["rejected"] = f"gate net {decks.item.gate_net} swings {swing:.3f} V of {vdd} V in the DC transfer"
-        return found
-
-    # the transfer must be monotonic to be inverted; the flat tails at the rails are dropped
-    order = np.argsort(gate)
-    slope = np.sign(gate[-1] - gate[0])
-    if np.any(slope * np.diff(gate) < -1e-6 * vdd):
-        found["rejected"] = f"gate net {decks.item.gate_net} does not move one way as {decks.item.arc.related} rises"
-        return found
-    levels = np.linspace(found["low"], found["high"], TRANSFER_POINTS)
-    unique_gate, first = np.unique(gate[order], return_index=True)
-    found["pairs"] = [(float(g), float(np.interp(g, unique_gate, inputs[order][first]))) for g in levels]
-    return found
-
-
-def sweep_job(decks: StageDecks, transfer: dict) -> Job:
-    vdd = decks.context.corner.vdd
-    drain_step = vdd / (DRAIN_POINTS - 1)
-    gate_step = (transfer["high"] - transfer["low"]) / (GATE_POINTS - 1)
-    table = Table("sweep.txt", SWEEP_FIGURES, GATE_POINTS * DRAIN_POINTS, scale="v-sweep")
-    params = decks.params(
-        transfer=None if decks.item.gate_is_pin else transfer["pairs"],
-        drain_stop=vdd + drain_step / 2,
-        drain_step=drain_step,
-        gate_start=transfer["low"],
-        gate_stop=transfer["high"] + gate_step / 2,
-        gate_step=gate_step,
-        table=table.file,
-        names=spelled(SWEEP_FIGURES),
-    )
-    return Job("stage_sweep.sp", params, (), label=decks.label("sweep"), windowed=False, table=table)
-
-
-def fit_stage(decks: StageDecks, values: np.ndarray) -> dict:
-    vdd = decks.context.corner.vdd
-    shape = (GATE_POINTS, DRAIN_POINTS)
-    gate, output, pull_up, pull_down, into_output = (values[k + 1].reshape(shape) for k in range(len(SWEEP_FIGURES)))
-    on_current = max(np.abs(pull_up).max(), np.abs(pull_down).max())
-    mismatch = float(np.abs(into_output + pull_up - pull_down).max())
-    if mismatch > SEPARATION_SHARE * on_current:
-        raise DriverError(
-            f"{decks.context.cell} {decks.item.name}: pull-up less pull-down differs from the output current by "
-            f"{mismatch:.3g} A of {on_current:.3g} A, so a device outside the traced stage carries current"
-        )
-    try:
-        nmos = fit_device(gate, output, pull_down, vdd)
-        # the PMOS sees its gate and drain from VDD, so both axes are turned to rise
-        pmos = fit_device(*(np.flip(vdd - values) for values in (gate, output)), np.flip(pull_up), vdd)
-    except FitError as error:
-        raise DriverError(f"{decks.context.cell} {decks.item.name}: {error}") from error
-    return {"nmos": nmos, "pmos": pmos, "separation": mismatch / on_current}
-
-
-def _gate_input_level(decks: StageDecks, transfer: dict, gate_level: float) -> float | None:
-    if decks.item.gate_is_pin:
-        return None
-    pairs = transfer["pairs"]
-    return min((pairs[0], pairs[-1]), key=lambda pair: abs(pair[0] - gate_level))[1]
-
-
-def charge_jobs(decks: StageDecks, transfer: dict) -> list[Job]:
-    vdd = decks.context.corner.vdd
-    jobs = []
-    for gate_level, ramp in itertools.product((0.0, vdd), CHARGE_RAMPS):
-        start = ramp
-        params = decks.params(
-            gate_level=gate_level,
-            input_level=_gate_input_level(decks, transfer, gate_level),
-            ramp_start=start,
-            ramp_end=start + ramp,
-            settled=start + 2 * ramp,
-            step=ramp / CHARGE_STEPS,
-            names=spelled(CHARGE_FIGURES),
-        )
-        jobs.append(Job("stage_charge.sp", params, CHARGE_FIGURES, label=decks.label("charge"), windowed=False))
-    return jobs
-
-
-def admittance_jobs(decks: StageDecks, transfer: dict) -> list[Job]:
-    vdd = decks.context.corner.vdd
-    biases = np.linspace(0.0, vdd, ADMITTANCE_BIASES)
-    figures = tuple(f"{name}_{k}" for k in range(ADMITTANCE_BIASES) for name in ADMITTANCE_FIGURES)
-    jobs = []
-    for gate_level in (0.0, vdd):
-        params = decks.params(
-            gate_level=gate_level,
-            input_level=_gate_input_level(decks, transfer, gate_level),
-            biases=[float(f"{bias:.9g}") for bias in biases],
-            frequency=ADMITTANCE_FREQUENCY,
-            names=spelled(ADMITTANCE_FIGURES),
-        )
-        jobs.append(Job("stage_admittance.sp", params, figures, label=decks.label("admittance"), windowed=False))
-    return jobs
-
-
-def _swing_mean(values) -> float:
-    """Mean of a small-signal capacitance over evenly spaced biases, by the trapezoid rule."""
-    values = np.asarray(values, dtype=float)
-    return float((values.sum() - 0.5 * (values[0] + values[-1])) / (len(values) - 1))
-
-
-def capacitances(vdd: float, charges: list[dict], admittances: list[dict]) -> dict:
-    """C_m and C_d, each the mean over the gate held low and high, and the same from the AC admittance.
-
-    Two ramp times give charge Q = C VDD + t I_mean, so C = (Q_1 t_2 - Q_2 t_1) / ((t_2 - t_1) VDD).
-    """
-    first, second = CHARGE_RAMPS
-    held = {}
-    for index, level in enumerate(("low", "high")):
-        runs = charges[2 * index : 2 * index + 2]
-        gate, output = (
-            (runs[0][name] * second - runs[1][name] * first) / ((second - first) * vdd) for name in CHARGE_FIGURES
-        )
-        figures = admittances[index]
-        gate_ac, output_ac = (
-            _swing_mean([figures[f"{name}_{k}"] for k in range(ADMITTANCE_BIASES)]) for name in ADMITTANCE_FIGURES
-        )
-        held[level] = {
-            "miller": float(gate),
-            "drain": float(output - gate),
-            "miller_ac": gate_ac,
-            "drain_ac": output_ac - gate_ac,
-        }
-    mean = {name: float(np.mean([held[level][name] for level in held])) for name in held["low"]}
-    return {**mean, "held": held}
-
-
-def gate_ramp_jobs(decks: StageDecks, store: TransitionStore, slews: list[float], load: float) -> list[tuple[str, float, Job]]:
-    """Transients of the cell that time its internal gate net against the input, per input edge and slew.
-
-    The window is the one the output's own transition would get, since the gate net switches first.
-    """
-    context, arc = decks.context, decks.item.arc
-    vdd = context.corner.vdd
-    jobs = []
-    for input_edge, slew in itertools.product(EDGES, slews):
-        full = context.full_ramp(slew)
-        gate_edge = logic.other(arc.output_edge(input_edge))
-        start, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
-        first_level, last_level = slew_levels(context, gate_edge)
-        stop = stop_time(full, *store.estimate(arc, arc.output_edge(input_edge), slew, load))
-        params = decks.params(
-            input_edge=input_edge,
-            gate_edge=gate_edge,
-            slew_label=f"{slew:g}",
-            ramp=ramp_points(context, full, start, end),
-            load=load * context.capacitance,
-            input_threshold=delay_threshold(context, input_edge, "input"),
-            gate_threshold=vdd / 2,
-            first_level=first_level,
-            last_level=last_level,
-            stop=stop * context.time,
-            step=stop * context.time / STEPS_PER_WINDOW,
-            names=spelled(RAMP_FIGURES),
-        )
-        jobs.append((input_edge, slew, Job("gate_ramp.sp", params, RAMP_FIGURES, label=decks.label(f"gate-{input_edge}"))))
-    return jobs
-
-
-def input_crossing(context, input_edge: str, slew: float) -> float:
-    """Time in seconds at which the input ramp passes its delay threshold."""
-    share = delay_threshold(context, input_edge, "input") / context.corner.vdd
-    rising_share = share if input_edge == "rise" else 1.0 - share
-    return (RAMP_START + context.full_ramp(slew) * rising_share) * context.time
-
-
-def gate_waveform(context, item: StageArc, input_edge: str, slew: float, gate_ramp: dict | None) -> Ramp:
-    """The model's gate: the input ramp itself, or a straight ramp with the internal net's delay and transition."""
-    vdd = context.corner.vdd
-    full = context.full_ramp(slew)
-    start, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
-    if gate_ramp is None:
-        corners = ramp_points(context, full, start, end)
-        return Ramp([time for time, _ in corners], [level for _, level in corners])
-    entry = gate_ramp[input_edge][f"{slew:g}"]
-    crossing = input_crossing(context, input_edge, slew) + entry["delay"]
-    gate_full = entry["transition"] / context.conventions.slew_span
-    gate_edge = logic.other(item.arc.output_edge(input_edge))
-    gate_start, gate_end = (0.0, vdd) if gate_edge == "rise" else (vdd, 0.0)
-    return Ramp.linear(crossing - gate_full / 2, gate_full, gate_start, gate_end)
-
-
-def lumped_check(store: TransitionStore, items: list[StageArc], models: dict, gate_ramps: dict, slews, loads) -> dict:
-    """Fitted driver into a capacitor against the transistor-level cell into the same capacitor."""
-    context = store.context
-    store.fill(slews, loads, "lumped-load references")
-    results = {}
-    for item in items:
-        driver = models[item]
-        points = []
-        for input_edge, slew, load in itertools.product(EDGES, slews, loads):
-            output_edge = item.arc.output_edge(input_edge)
-            reference = store.values[(item.arc, input_edge, slew, load)]
-            low, high = sorted(slew_levels(context, output_edge))
-            try:
-                delay, slew_model = delay_and_slew(
-                    driver,
-                    gate_waveform(context, item, input_edge, slew, gate_ramps.get(item)),
-                    load * context.capacitance,
-                    reference.window,
-                    input_crossing(context, input_edge, slew),
-                    delay_threshold(context, output_edge, "output"),
-                    low,
-                    high,
-                    output_edge,
-                )
-            except LumpedError as error:
-                raise DriverError(f"{context.cell} {item.name} {input_edge} at {slew:g}, {load:g}: {error}") from error
-            delay, slew_model = delay / context.time, slew_model / context.time
-            points.append(
-                {
-                    "input_edge": input_edge,
-                    "output_edge": output_edge,
-                    "slew": slew,
-                    "load": load,
-                    "delay": delay,
-                    "delay_reference": reference.delay,
-                    "transition": slew_model,
-                    "transition_reference": reference.slew,
-                    "delay_share": abs(delay - reference.delay) / allowed_error(reference.delay, BOUND_PERCENT, BOUND_PS),
-                    "transition_share": abs(slew_model - reference.slew) / allowed_error(reference.slew, BOUND_PERCENT, BOUND_PS),
-                }
+            before, after = (low, high) if input_edge == "rise" else (high, low)
+            chain = stages.trace_chain(netlist, arc.output, arc.related, before, after, arc.output_edge(input_edge), context.inputs)
+            traced[input_edge] = tuple((stage.net, stage.gate) for stage in chain), chain
+        if traced["rise"][0] != traced["fall"][0]:
+            raise DriverError(
+                f"{context.cell} {arc.related}->{arc.output} {arc.side_label}: the edges switch through "
+                f"{traced['rise'][0]} and {traced['fall'][0]}"
             )
-        results[item] = points
-    return results
+        chain = traced["rise"][1]
+        nets_of_chain = [arc.related.upper(), *(stage.net for stage in chain)]
+        held = sorted({net for stage in chain for net in stage.held})
+        found.append(
+            ChainArc(
+                arc=arc,
+                stages=tuple(chain),
+                before=tuple(low[net] for net in nets_of_chain),
+                after=tuple(high[net] for net in nets_of_chain),
+                held=tuple((net, low[net], high[net]) for net in held),
+            )
+        )
+    return found
 
 
 def _run_grouped(context, groups: dict, title: str) -> dict:
@@ -438,83 +111,307 @@ def _ends(values: list[float]) -> list[float]:
     return [values[0], values[len(values) // 2], values[-1]]
 
 
-def characterise_drivers(cell: str, corner_name: str, root: Path, workers: int | None = None, kit: Kit | None = None) -> dict:
-    started = time.time()
-    context = open_cell(cell, corner_name, root, workers, kit)
-    vdd = context.corner.vdd
-    netlist = stages.read_netlist(context.netlist, cell)
-    stage_of = {output: stages.output_stage(netlist, output) for output in context.outputs}
-    items = stage_arcs(context, netlist, stage_of)
-    decks = {item: StageDecks(context, netlist, stage_of, item) for item in items}
+def fit_laws(sweep: StageSweep, vdd: float, kelvin: float) -> dict:
+    """Both forms of the law per device, fitted within the rails with the table's held-back lines held back.
 
-    # DC transfer of each gate net
-    transfers = context.run([transfer_job(decks[item]) for item in items], "gate transfer")
-    transfer = {item: gate_transfer(decks[item], values) for item, (_, values) in zip(items, transfers)}
-    rejected = [{"arc": item.name, "gate_net": item.gate_net, "reason": transfer[item]["rejected"]} for item in items if "rejected" in transfer[item]]
-    items = [item for item in items if "rejected" not in transfer[item]]
+    The PMOS sees its gate and drain from VDD, so both of its axes are turned to rise.
+    """
+    held = held_lines(sweep.current.shape)
+    rows = (sweep.gate >= -RAIL_SLACK) & (sweep.gate <= vdd + RAIL_SLACK)
+    gate, output = np.meshgrid(sweep.gate[rows], sweep.output, indexing="ij")
+    devices = {
+        "nmos": (gate, output, sweep.pull_down[rows], held[rows]),
+        "pmos": tuple(np.flip(values) for values in (vdd - gate, vdd - output, sweep.pull_up[rows], held[rows])),
+    }
+    laws = {}
+    for form in FORMS:
+        temperature = kelvin if form == "smooth" else None
+        laws[form] = {
+            device: fit_device(gate_levels, drain_levels, current, vdd, form=form, temperature=temperature, held=mask, drain_range=(0.0, vdd))
+            for device, (gate_levels, drain_levels, current, mask) in devices.items()
+        }
+    return laws
 
-    # I-V sweeps and fits
-    sweeps = context.run([sweep_job(decks[item], transfer[item]) for item in items], "stage sweeps")
-    fits = {item: fit_stage(decks[item], values) for item, (_, values) in zip(items, sweeps)}
 
-    # charge runs and their AC check
-    charge = _run_grouped(context, {item: charge_jobs(decks[item], transfer[item]) for item in items}, "stage charge")
+def stage_record(name: str, sweep: StageSweep, vdd: float, kelvin: float) -> dict:
+    """One swept stage: its coarse table, the table's interpolation error and both laws with their held-back errors."""
+    try:
+        coarse = coarsest(sweep.gate, sweep.output, sweep.current, sweep.on_current)
+        laws = fit_laws(sweep, vdd, kelvin)
+    except (TableError, FitError) as error:
+        raise DriverError(f"{name}: {error}") from error
+    return {
+        "fine": [int(sweep.gate.size), int(sweep.output.size)],
+        "coarse": [len(coarse.table.gate), len(coarse.table.output)],
+        "on_current": sweep.on_current,
+        "separation": sweep.separation,
+        "interpolation_error_pct": 100.0 * coarse.error_share,
+        "current": coarse.table.as_dict(),
+        "laws": {form: {device: fit.as_dict() for device, fit in fits.items()} for form, fits in laws.items()},
+    }
+
+
+def _measure_levels(context, output_edge: str) -> tuple[float, float, float]:
+    low, high = sorted(slew_levels(context, output_edge))
+    return delay_threshold(context, output_edge, "output"), low, high
+
+
+def chain_runs(context, arc_record: dict, tables: list[dict], form: str):
+    """A builder of the lumped-load runs of one arc's chain in one form."""
+    found = {"cell": context.cell, "corner": context.corner.name, "vdd": context.corner.vdd, "tables": tables}
+    models = {edge: library.chain(found, arc_record, edge, form) for edge in EDGES}
+    arc = logic.Arc(arc_record["output"], arc_record["related"], tuple(arc_record["side"].items()), arc_record["sense"])
+
+    def build(input_edge, slew, load, window):
+        output_edge = arc.output_edge(input_edge)
+        return (
+            "chain", models[input_edge], baseline.input_ramp(context, input_edge, slew), load * context.capacitance, window,
+            baseline.input_crossing(context, input_edge, slew), *_measure_levels(context, output_edge), output_edge,
+        )
+
+    return build
+
+
+def first_landing_runs(context, item: baseline.StageArc, driver: Driver, gate_ramp: dict | None):
+    """A builder of the lumped-load runs of the first landing's model of one arc."""
+
+    def build(input_edge, slew, load, window):
+        output_edge = item.arc.output_edge(input_edge)
+        return (
+            "output stage", driver, baseline.gate_waveform(context, item, input_edge, slew, gate_ramp),
+            load * context.capacitance, window, baseline.input_crossing(context, input_edge, slew),
+            *_measure_levels(context, output_edge), output_edge,
+        )
+
+    return build
+
+
+def _solve(run: tuple):
+    kind, model, *arguments = run
+    try:
+        return (chain_delay_and_slew if kind == "chain" else lumped_delay_and_slew)(model, *arguments)
+    except LumpedError as error:
+        return error
+
+
+def lumped_checks(store: TransitionStore, checks: dict, slews, loads) -> dict:
+    """Each model into a capacitor against the transistor-level cell into the same capacitor.
+
+    checks maps a key to the arc and a builder of the model's run at (input edge, slew, load,
+    window). The runs of every model go to one process pool, since each is a short integration.
+    """
+    context = store.context
+    order = []
+    for key, (arc, build) in checks.items():
+        for input_edge, slew, load in itertools.product(EDGES, slews, loads):
+            reference = store.values[(arc, input_edge, slew, load)]
+            order.append((key, arc, input_edge, slew, load, reference, build(input_edge, slew, load, reference.window)))
+    runs = [entry[-1] for entry in order]
+    workers = min(context.workers or len(os.sched_getaffinity(0)), len(runs))
+    if workers > 1:
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            results = list(pool.map(_solve, runs, chunksize=max(1, len(runs) // (4 * workers))))
+    else:
+        results = [_solve(run) for run in runs]
+
+    found: dict = {key: [] for key in checks}
+    for (key, arc, input_edge, slew, load, reference, _), result in zip(order, results):
+        if isinstance(result, LumpedError):
+            raise DriverError(
+                f"{context.cell} {arc.related}->{arc.output} {arc.side_label} {input_edge} at {slew:g}, {load:g}: {result}"
+            ) from result
+        delay, transition = (value / context.time for value in result)
+        found[key].append(
+            {
+                "input_edge": input_edge,
+                "output_edge": arc.output_edge(input_edge),
+                "slew": slew,
+                "load": load,
+                "delay": delay,
+                "delay_reference": reference.delay,
+                "transition": transition,
+                "transition_reference": reference.slew,
+                "delay_share": abs(delay - reference.delay) / allowed_error(reference.delay, BOUND_PERCENT, BOUND_PS),
+                "transition_share": abs(transition - reference.slew) / allowed_error(reference.slew, BOUND_PERCENT, BOUND_PS),
+            }
+        )
+    return found
+
+
+def _first_landing(context, netlist, chains: list[ChainArc]) -> tuple[dict, list[dict]]:
+    """The first landing's model of every arc: the printed law on the output stage, its gate a measured ramp."""
+    items = {}
+    for chain in chains:
+        gate = chain.stages[-1].gate
+        node = chain.arc.related if gate == chain.arc.related.upper() else netlist.node_of(gate)
+        items[chain] = baseline.StageArc(chain.arc, gate, node)
+    stage_of = {chain.arc.output: list(chain.stages[-1].devices) for chain in chains}
+    decks = {chain: baseline.StageDecks(context, netlist, stage_of, items[chain]) for chain in chains}
+
+    # DC transfer of each output-stage gate
+    transfers = context.run([baseline.transfer_job(decks[chain]) for chain in chains], "gate transfer")
+    transfer = {chain: baseline.gate_transfer(decks[chain], values) for chain, (_, values) in zip(chains, transfers)}
+    rejected = [
+        {"arc": chain.name, "gate_net": items[chain].gate_net, "reason": transfer[chain]["rejected"]}
+        for chain in chains
+        if "rejected" in transfer[chain]
+    ]
+    kept = [chain for chain in chains if "rejected" not in transfer[chain]]
+
+    # I-V sweeps, fits, charge and AC runs of the output stage
+    sweeps = context.run([baseline.sweep_job(decks[chain], transfer[chain]) for chain in kept], "output-stage sweeps")
+    fits = {chain: baseline.fit_stage(decks[chain], values) for chain, (_, values) in zip(kept, sweeps)}
+    charge = _run_grouped(context, {chain: baseline.charge_jobs(decks[chain], transfer[chain]) for chain in kept}, "output-stage charge")
     admittance = _run_grouped(
-        context, {item: admittance_jobs(decks[item], transfer[item]) for item in items}, "stage admittance"
+        context, {chain: baseline.admittance_jobs(decks[chain], transfer[chain]) for chain in kept}, "output-stage admittance"
     )
-    capacitance = {item: capacitances(vdd, charge[item], admittance[item]) for item in items}
+    vdd = context.corner.vdd
+    capacitance = {chain: baseline.capacitances(vdd, charge[chain], admittance[chain]) for chain in kept}
 
-    # internal gate waveforms
-    slews, loads = context.kit.grid(cell, corner_name)
-    store = TransitionStore(context, [item.arc for item in items])
+    # internal gate waveforms at the middle load
+    slews, loads = context.kit.grid(context.cell, context.corner.name)
+    store = TransitionStore(context, [chain.arc for chain in kept])
     ramp_jobs = [
-        (item, edge, slew, job)
-        for item in items
-        if not item.gate_is_pin
-        for edge, slew, job in gate_ramp_jobs(decks[item], store, slews, _ends(loads)[1])
+        (chain, edge, slew, job)
+        for chain in kept
+        if not items[chain].gate_is_pin
+        for edge, slew, job in baseline.gate_ramp_jobs(decks[chain], store, slews, _ends(loads)[1])
     ]
     ramp_results = context.run([job for *_, job in ramp_jobs], "gate ramps") if ramp_jobs else []
     gate_ramps: dict = {}
-    for (item, edge, slew, _), figures in zip(ramp_jobs, ramp_results):
-        gate_ramps.setdefault(item, {}).setdefault(edge, {})[f"{slew:g}"] = {name: figures[name] for name in RAMP_FIGURES}
+    for (chain, edge, slew, _), figures in zip(ramp_jobs, ramp_results):
+        gate_ramps.setdefault(chain, {}).setdefault(edge, {})[f"{slew:g}"] = {name: figures[name] for name in baseline.RAMP_FIGURES}
 
-    models = {
-        item: Driver(fits[item]["nmos"].model, fits[item]["pmos"].model, vdd, capacitance[item]["miller"], capacitance[item]["drain"])
-        for item in items
-    }
-    lumped = lumped_check(store, items, models, gate_ramps, _ends(slews), _ends(loads))
+    models = {}
+    for chain in kept:
+        driver = Driver(fits[chain]["nmos"].model, fits[chain]["pmos"].model, vdd, capacitance[chain]["miller"], capacitance[chain]["drain"])
+        models[chain] = {
+            "item": items[chain],
+            "driver": driver,
+            "gate_ramp": gate_ramps.get(chain),
+            "record": {
+                "gate": {
+                    "net": items[chain].gate_net,
+                    "node": items[chain].gate_node,
+                    "pin": items[chain].gate_is_pin,
+                    "low": transfer[chain]["low"],
+                    "high": transfer[chain]["high"],
+                },
+                "nmos": fits[chain]["nmos"].as_dict(),
+                "pmos": fits[chain]["pmos"].as_dict(),
+                "separation": fits[chain]["separation"],
+                "capacitance": capacitance[chain],
+                "gate_ramp": gate_ramps.get(chain),
+            },
+        }
+    return models, rejected
+
+
+def _chain_tables(context, netlist, chains: list[ChainArc]) -> tuple[list[dict], dict]:
+    """Every stage of every chain swept once per deck text, and where each arc's stages find their table."""
+    decks = {chain: chain_decks.ChainDecks(context, netlist, chain) for chain in chains}
+    jobs, where, order = {}, {}, []
+    for chain in chains:
+        for index, _ in enumerate(chain.stages):
+            for input_edge in EDGES:
+                swept_edge = input_edge if input_edge in chain_decks.sweep_edges(chain, index) else "rise"
+                job = decks[chain].table_job(index, swept_edge)
+                text = job.deck()
+                if text not in jobs:
+                    jobs[text] = (job, chain, index, swept_edge)
+                    order.append(text)
+                where[(chain, index, input_edge)] = order.index(text)
+    results = context.run([jobs[text][0] for text in order], "stage tables")
+    vdd = context.corner.vdd
+    kelvin = context.corner.temperature + zero_Celsius
+    records = []
+    for text, (_, values) in zip(order, results):
+        _, chain, index, swept_edge = jobs[text]
+        stage = chain.stages[index]
+        name = f"{context.cell} {chain.name} stage {stage.net}"
+        gate_levels, output_levels = decks[chain].axes(index)
+        sweep = chain_decks.stage_sweep(name, gate_levels, output_levels, values)
+        held = {net: chain.final(net, swept_edge) for net in stage.held}
+        records.append({"net": stage.net, "gate": stage.gate, "held": held, **stage_record(name, sweep, vdd, kelvin)})
+    return records, where
+
+
+def chain_records(context, netlist, chains: list[ChainArc]) -> tuple[list[dict], dict]:
+    """The swept stage tables, and each arc's chain with its capacitance matrix and AC check."""
+    vdd = context.corner.vdd
+    tables, where = _chain_tables(context, netlist, chains)
+    decks = {chain: chain_decks.ChainDecks(context, netlist, chain) for chain in chains}
+    charge = _run_grouped(context, {chain: decks[chain].charge_jobs() for chain in chains}, "chain charge")
+    admittance = _run_grouped(context, {chain: decks[chain].admittance_jobs() for chain in chains}, "chain admittance")
+
+    outputs = {output.upper() for output in context.outputs}
+    records = {}
+    for chain in chains:
+        arc = chain.arc
+        matrix = chain_decks.capacitance_matrix(chain, charge[chain], vdd)
+        records[chain] = {
+            "related": arc.related,
+            "output": arc.output,
+            "side": dict(arc.side),
+            "side_label": arc.side_label,
+            "sense": arc.sense,
+            "chain": [
+                {
+                    "net": stage.net,
+                    "gate": stage.gate,
+                    "held": list(stage.held),
+                    "tables": {edge: where[(chain, index, edge)] for edge in EDGES},
+                    # an output pin inside the chain, as CON under the SN arcs it gates, carries
+                    # the load the transistor-level reference gives it, which is none
+                    **({"pin_load": 0.0} if stage.net in outputs and stage.net != arc.output.upper() else {}),
+                }
+                for index, stage in enumerate(chain.stages)
+            ],
+            "capacitance": {
+                **matrix,
+                "ac": chain_decks.admittance_matrix(chain, admittance[chain]),
+                "ground": chain_decks.ground_capacitance(matrix["matrix"]),
+            },
+        }
+    return tables, records
+
+
+def characterise_drivers(cell: str, corner_name: str, root: Path, workers: int | None = None, kit: Kit | None = None) -> dict:
+    started = time.time()
+    context = open_cell(cell, corner_name, root, workers, kit)
+    netlist = stages.read_netlist(context.netlist, cell)
+    chains = chain_arcs(context, netlist)
+
+    first, rejected = _first_landing(context, netlist, chains)
+    chains = [chain for chain in chains if chain in first]
+    tables, records = chain_records(context, netlist, chains)
+
+    # transistor-level references
+    slews, loads = context.kit.grid(cell, corner_name)
+    slews, loads = _ends(slews), _ends(loads)
+    store = TransitionStore(context, [chain.arc for chain in chains])
+    store.fill(slews, loads, "lumped-load references")
+
+    checks = {}
+    for chain in chains:
+        model = first[chain]
+        records[chain]["first_landing"] = model["record"]
+        checks[(chain, "first_landing")] = (chain.arc, first_landing_runs(context, model["item"], model["driver"], model["gate_ramp"]))
+        for form in library.FORMS:
+            checks[(chain, form)] = (chain.arc, chain_runs(context, records[chain], tables, form))
+    lumped = lumped_checks(store, checks, slews, loads)
 
     arcs = []
-    for item in items:
-        arc = item.arc
-        arcs.append(
-            {
-                "related": arc.related,
-                "output": arc.output,
-                "side": dict(arc.side),
-                "side_label": arc.side_label,
-                "sense": arc.sense,
-                "gate": {
-                    "net": item.gate_net,
-                    "node": item.gate_node,
-                    "pin": item.gate_is_pin,
-                    "low": transfer[item]["low"],
-                    "high": transfer[item]["high"],
-                },
-                "nmos": fits[item]["nmos"].as_dict(),
-                "pmos": fits[item]["pmos"].as_dict(),
-                "separation": fits[item]["separation"],
-                "capacitance": capacitance[item],
-                "gate_ramp": gate_ramps.get(item),
-                "lumped": lumped[item],
-            }
-        )
+    for chain in chains:
+        records[chain]["lumped"] = {form: lumped[(chain, form)] for form in ("first_landing", *library.FORMS)}
+        arcs.append(records[chain])
     return {
         "cell": cell,
         "corner": corner_name,
-        "vdd": vdd,
+        "vdd": context.corner.vdd,
         "temperature": context.corner.temperature,
         "units": {"time": context.conventions.time_unit, "capacitance": context.conventions.capacitance_unit},
+        "tables": tables,
         "arcs": arcs,
         "rejected": rejected,
         "seconds": time.time() - started,

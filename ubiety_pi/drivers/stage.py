@@ -1,9 +1,10 @@
-"""The output stage of a cell, traced from its post-layout netlist.
+"""The stages of a cell, traced from its post-layout netlist.
 
 Each `PM_CELL%NET` subcircuit of the kit's netlist is the extracted RC of one net, so all its
-ports are taken as that net. The output stage is the channel-connected group of devices from
-the output pin to the rails. Under one arc, its gate is the net that toggles on the devices
-that conduct to the output, from the switch-level states before and after the input moves.
+ports are taken as that net. A stage is the channel-connected group of devices from a net to the
+rails. Under one arc, its gate is the net that toggles on the devices that conduct to its net,
+from the switch-level states before and after the input moves, and the arc's chain runs from the
+output stage back through the stages that drive each gate until the gate is the input pin.
 """
 
 from __future__ import annotations
@@ -71,7 +72,7 @@ def read_netlist(text: str, cell: str) -> Netlist:
 
 
 def output_stage(netlist: Netlist, output: str) -> list[Device]:
-    """Devices whose channels join the output net, through any chain of channels short of the rails."""
+    """Devices whose channels join the net, through any chain of channels short of the rails."""
     reached, stage = {netlist.net(output)}, []
     grown = True
     while grown:
@@ -160,18 +161,71 @@ def gate_nets(netlist: Netlist, stage: list[Device]) -> list[str]:
     return sorted({netlist.net(device.gate) for device in stage})
 
 
-def stage_netlist(text: str, netlist: Netlist, stage: list[Device], gate_node: str) -> str:
-    """The prepared netlist with the stage's rail terminals on their own ports and the gate node as a port."""
+@dataclass(frozen=True)
+class ChainStage:
+    """One stage of an arc's chain: the net it drives, its gate under the arc and its devices.
+
+    `held` names the stage's other gate nets that toggle under the arc. The model holds them at
+    their final level, as A in the output stage of XOR2xp5_ASAP7_75t_L with B low.
+    """
+
+    net: str
+    gate: str
+    devices: tuple[Device, ...]
+    held: tuple[str, ...]
+
+
+def trace_chain(
+    netlist: Netlist,
+    output: str,
+    related: str,
+    before: dict[str, int],
+    after: dict[str, int],
+    output_edge: str,
+    inputs: list[str],
+) -> list[ChainStage]:
+    """The stages of an arc from its input pin to the output, first stage first."""
+    net, edge = netlist.net(output), output_edge
+    seen = {net}
+    chain = []
+    for _ in range(len(netlist.devices)):
+        devices = output_stage(netlist, net)
+        gate = choose_gate(netlist, devices, net, before, after, edge, inputs)
+        held = tuple(name for name in gate_nets(netlist, devices) if name != gate and before[name] != after[name])
+        chain.append(ChainStage(net, gate, tuple(devices), held))
+        if gate == related.upper():
+            return chain[::-1]
+        if gate in seen:
+            path = " <- ".join([stage.net for stage in chain] + [gate])
+            raise StageError(f"{netlist.cell} {output}: the chain loops back ({path})")
+        if not any(netlist.net(node) == gate for device in netlist.devices for node in device.channel()):
+            path = " <- ".join([stage.net for stage in chain] + [gate])
+            raise StageError(f"{netlist.cell} {output}: the chain never reaches {related} ({path}, and no device drives {gate})")
+        seen.add(gate)
+        edge = "rise" if after[gate] > before[gate] else "fall"
+        net = gate
+    raise StageError(f"{netlist.cell} {output}: the chain never reaches {related} within {len(netlist.devices)} stages")
+
+
+def _added_ports(netlist: Netlist, stage: list[Device], exposed: list[str]) -> list[str]:
+    pins = {port.upper() for port in netlist.ports}
+    rails = list(STAGE_RAILS.values()) if stage else []
+    return rails + [node for node in exposed if node.upper() not in pins]
+
+
+def stage_netlist(text: str, netlist: Netlist, stage: list[Device], exposed: list[str]) -> str:
+    """The prepared netlist with the stage's rail terminals on their own ports and the exposed nodes as ports.
+
+    With no stage, every device keeps the cell's rails.
+    """
     names = {device.name for device in stage}
-    extra = [*STAGE_RAILS.values()]
-    if gate_node.upper() not in {port.upper() for port in netlist.ports}:
-        extra.append(gate_node)
+    extra = _added_ports(netlist, stage, exposed)
     out, inside = [], False
     for line in text.splitlines():
         words = line.split()
         if words and words[0].lower() == ".subckt":
             inside = words[1] == netlist.cell
-            if inside:
+            if inside and extra:
                 line = f"{line} {' '.join(extra)}"
         elif inside and words and words[0] in names:
             terminals = [STAGE_RAILS.get(word.upper(), word) if position in (1, 3) else word for position, word in enumerate(words)]
@@ -180,11 +234,8 @@ def stage_netlist(text: str, netlist: Netlist, stage: list[Device], gate_node: s
     return "\n".join(out)
 
 
-def stage_ports(netlist: Netlist, gate_node: str) -> list[str]:
-    ports = [*netlist.ports, *STAGE_RAILS.values()]
-    if gate_node.upper() not in {port.upper() for port in netlist.ports}:
-        ports.append(gate_node)
-    return ports
+def stage_ports(netlist: Netlist, stage: list[Device], exposed: list[str]) -> list[str]:
+    return [*netlist.ports, *_added_ports(netlist, stage, exposed)]
 
 
 def probe(node: str) -> str:
