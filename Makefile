@@ -25,7 +25,7 @@ run: $(VENV)/installed
 		--leave-out $(LEAVE_OUT)
 	$(MAKE) drivers
 
-# fitted drivers of every arc at every corner, and reports/drivers.md from them
+# chain models of every arc at every corner, and reports/drivers.md from them
 drivers: $(VENV)/installed
 	$(BIN)/ubiety-pi drivers --cells $(CELLS) --corners $(CORNERS) --out build/drivers \
 		--leave-out $(DRIVERS_LEAVE_OUT)

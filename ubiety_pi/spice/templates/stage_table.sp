@@ -1,6 +1,10 @@
 * {{ cell }} stage {{ net }} currents against its gate {{ gate_net }} past both rails, {{ side_label }}
 {% include "header.sp" %}
 .option rshunt={{ stage_shunt }}
+* The table is held to 0.1 % of the on-current, which is ngspice's default reltol, so the sweep is
+* solved three times tighter. At the default, FAx1_ASAP7_75t_R's SN stage at tt put a glitch of 1 %
+* of its on-current on four points of one gate row; at 1e-4 its CON stage found no operating point.
+.option reltol=3e-4
 vdd_stage vdd_stage 0 {{ vdd }}
 vss_stage vss_stage 0 0
 {% for pin, level in side.items() %}
