@@ -133,6 +133,27 @@ def test_stepping_warnings_are_dropped_once_a_later_step_finishes(ending):
     assert runner.error_lines("\n".join(lines)) == []
 
 
+SINGULAR = "Warning: singular matrix:  check nodes n.xdut.nm11#di and vdd_stage#branch"
+
+
+def test_singular_matrix_is_dropped_once_gmin_stepping_finishes():
+    lines = [SINGULAR, "Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"]
+    assert runner.error_lines("\n".join(lines)) == []
+
+
+@pytest.mark.parametrize(
+    "lines",
+    [
+        ["Note: Dynamic gmin stepping completed", SINGULAR],
+        [SINGULAR, "Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed"],
+        ["Error: singular matrix: check nodes a and b"],
+    ],
+    ids=["after the last recovery", "stepping failed too", "an error line"],
+)
+def test_singular_matrix_without_recovery_voids_the_run(lines):
+    assert runner.error_lines("\n".join(lines))
+
+
 def test_stepping_warnings_without_recovery_void_the_run():
     lines = ["Note: Source stepping completed"] + STEPPING_FAILED + ["Warning: source stepping failed"]
     assert runner.error_lines("\n".join(lines)) == [

@@ -37,7 +37,7 @@ _ERROR = re.compile(
     r"error|fatal|failed|aborted|iteration limit|out of interval|not available|timestep too small|singular matrix|no such",
     re.IGNORECASE,
 )
-_STEPPING = re.compile(r"^Warning: (Dynamic gmin|True gmin|source) stepping failed$")
+_STEPPING = re.compile(r"^Warning: ((Dynamic gmin|True gmin|source) stepping failed|singular matrix: .*)$")
 _RECOVERED = re.compile(r"^Note: (Transient op finished successfully|(Dynamic gmin|True gmin|Source) stepping completed)$")
 
 
@@ -110,9 +110,10 @@ def parse_figures(text: str) -> dict[str, float]:
 def error_lines(text: str) -> list[str]:
     """Lines that void a run.
 
-    When gmin stepping fails, ngspice tries source stepping and then a transient operating
-    point. Stepping warnings are dropped where a later stepping or the transient operating
-    point then finished, and kept otherwise. A DC sweep may go through this at any of its points.
+    When Newton's method meets a singular matrix or gmin stepping fails, ngspice tries gmin and
+    source stepping and then a transient operating point. Such warnings are dropped where a later
+    stepping or the transient operating point then finished, and kept otherwise. A DC sweep may
+    go through this at any of its points.
     """
     found, stepping = [], []
     for line in (line.strip() for line in text.splitlines()):
