@@ -23,8 +23,7 @@ from ..characterise.cell import EDGES, TransitionStore, delay_threshold, open_ce
 from ..characterise.tables import BOUND_PERCENT, BOUND_PS, allowed_error
 from ..kit import Kit
 from ..spice.runner import Job, spelled
-from . import DriverError
-from . import baseline, library
+from . import DriverError, baseline, library
 from . import decks as chain_decks
 from . import stage as stages
 from .alpha_power import FORMS, Driver
@@ -38,7 +37,6 @@ from .table import TableError, coarsest
 
 # A swept level counts as on a rail within this, since ngspice's sweep lands a rounding error off it
 RAIL_SLACK = 1e-6
-
 
 
 def _levels(context, netlist, nets: list[str]) -> list[dict[str, int]]:

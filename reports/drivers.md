@@ -1,155 +1,215 @@
-# Fitted drivers
+# Driver models
 
-Per arc and corner, the pull-up and pull-down currents of the output stage are fitted to the modified alpha-power law of the MRTD paper (Section 3.2), and C_m and C_d come from charge runs on the same stage. One DC sweep point in four is held back from each fit, and the errors are taken on those points in percent of the device's on-current. The fitted driver is also run into a lumped capacitor beside the transistor-level cell. Its share of the bound, 5 % or 2 ps, whichever is larger, is reported here and gates nothing.
+The driver of an arc is the chain of stages that the arc passes through from the input pin to the output, integrated as one system of node equations. The current of each stage is its own DC current, swept past both rails and committed as a coarse table that is read through a bicubic spline. This current-source form is the model we write. The modified alpha-power law of the MRTD paper (Section 3.2) is fitted beside it to the same sweeps, once as printed and once with a smooth turn-on. The nets of the chain are tied by a capacitance matrix from transient charge runs, checked against an AC admittance run. Each model is run into a lumped capacitor beside the transistor-level cell, and its share of the bound, 5 % or 2 ps, whichever is larger, is reported here. A point is within the bound when its delay and slew shares are both at most 1.
 
-Fitted by `ubiety-pi drivers --cells INVx8_ASAP7_75t_SL BUFx4_ASAP7_75t_L AOI22xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_L MAJx2_ASAP7_75t_SL FAx1_ASAP7_75t_R --corners tt ss ff --out build/drivers --leave-out FAx1_ASAP7_75t_R/ff` at commit b971403 in 15.1 minutes of wall time and 60.1 core minutes, and written by `ubiety-pi report-drivers`.
+| model | stages | current | ties |
+|---|---|---|---|
+| first landing | output stage only, its gate a straight ramp with the delay and slew measured once per input slew at the middle load | printed law | C_m and C_d of the output stage |
+| printed law | chain | printed law | matrix |
+| smooth law | chain | law with smooth turn-on | matrix |
+| table | chain | table | matrix as measured from both sides |
+| symmetric ties | chain | table | each tie as measured with the later net ramped |
+
+Modelled by `ubiety-pi drivers --cells INVx8_ASAP7_75t_SL BUFx4_ASAP7_75t_L AOI22xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_L MAJx2_ASAP7_75t_SL FAx1_ASAP7_75t_R --corners tt ss ff --build build/fresh --out build/fresh/drivers --leave-out FAx1_ASAP7_75t_R/ff` at commit 49ff10c in 41.1 minutes of wall time and 188.9 core minutes, and written by `ubiety-pi report-drivers`.
 
 ## Summary
 
-Each worst is taken over every fitted arc of the cell and, for the errors, over both devices. The AC difference is the AC admittance's value less the charge runs', as a share of C_m + C_d.
+Each worst share is taken over every modelled arc of the cell and every point of its lumped-load check, and the count beside it gives the points within the bound.
 
-| cell | corner | arcs fitted | rejected | worst linear error (%) | worst saturation error (%) | C_m AC difference (%) | C_d AC difference (%) | lumped share | set by |
+| cell | corner | arcs modelled | rejected | first landing | within | printed law | within | smooth law | within | table | within | table worst set by |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| INVx8_ASAP7_75t_SL | tt | 1 | 0 | 3.64 | 14/18 | 4.44 | 15/18 | 2.50 | 15/18 | 0.30 | 18/18 | A->Y, fall input, 320 ps, 5.76 fF |
+| BUFx4_ASAP7_75t_L | tt | 1 | 0 | 1.62 | 14/18 | 1.00 | 18/18 | 1.17 | 14/18 | 0.52 | 18/18 | A->Y, rise input, 320 ps, 2.88 fF |
+| AOI22xp5_ASAP7_75t_R | tt | 12 | 0 | 4.86 | 156/216 | 5.04 | 165/216 | 2.43 | 189/216 | 1.72 | 204/216 | A2->Y A1=1 B2=0 B1=0, fall input, 320 ps, 0.36 fF |
+| XOR2xp5_ASAP7_75t_L | tt | 4 | 0 | 2.63 | 51/72 | 2.45 | 56/72 | 1.96 | 60/72 | 0.86 | 72/72 | B->Y A=0, rise input, 320 ps, 0.36 fF |
+| MAJx2_ASAP7_75t_SL | tt | 6 | 0 | 4.74 | 84/108 | 2.34 | 87/108 | 1.60 | 94/108 | 0.87 | 108/108 | B->Y A=0 C=1, fall input, 320 ps, 1.44 fF |
+| FAx1_ASAP7_75t_R | tt | 18 | 0 | 10.30 | 197/324 | 7.20 | 211/324 | 7.12 | 244/324 | 7.44 | 279/324 | CI->SN A=1 B=0, rise input, 5 ps, 0.72 fF |
+| INVx8_ASAP7_75t_SL | ss | 1 | 0 | 3.30 | 15/18 | 3.61 | 15/18 | 2.01 | 15/18 | 0.21 | 18/18 | A->Y, rise input, 320 ps, 5.76 fF |
+| BUFx4_ASAP7_75t_L | ss | 1 | 0 | 1.44 | 13/18 | 1.14 | 15/18 | 1.19 | 12/18 | 0.58 | 18/18 | A->Y, rise input, 320 ps, 2.88 fF |
+| AOI22xp5_ASAP7_75t_R | ss | 12 | 0 | 5.16 | 151/216 | 4.86 | 168/216 | 2.63 | 172/216 | 1.83 | 206/216 | A2->Y A1=1 B2=1 B1=0, fall input, 40 ps, 0.36 fF |
+| XOR2xp5_ASAP7_75t_L | ss | 4 | 0 | 3.01 | 41/72 | 2.71 | 58/72 | 2.76 | 60/72 | 0.96 | 72/72 | B->Y A=1, fall input, 40 ps, 0.36 fF |
+| MAJx2_ASAP7_75t_SL | ss | 6 | 0 | 4.57 | 77/108 | 2.23 | 91/108 | 1.48 | 87/108 | 0.83 | 108/108 | B->Y A=0 C=1, fall input, 320 ps, 1.44 fF |
+| FAx1_ASAP7_75t_R | ss | 18 | 0 | 11.00 | 187/324 | 4.00 | 198/324 | 5.38 | 227/324 | 2.44 | 272/324 | A->SN B=0 CI=0, rise input, 320 ps, 0.72 fF |
+| INVx8_ASAP7_75t_SL | ff | 1 | 0 | 4.29 | 14/18 | 5.14 | 14/18 | 3.06 | 14/18 | 0.39 | 18/18 | A->Y, fall input, 320 ps, 5.76 fF |
+| BUFx4_ASAP7_75t_L | ff | 1 | 0 | 2.20 | 14/18 | 1.17 | 16/18 | 1.25 | 16/18 | 0.46 | 18/18 | A->Y, rise input, 320 ps, 2.88 fF |
+| AOI22xp5_ASAP7_75t_R | ff | 12 | 0 | 7.29 | 164/216 | 4.60 | 156/216 | 2.10 | 186/216 | 1.55 | 209/216 | A2->Y A1=1 B2=0 B1=0, fall input, 320 ps, 0.36 fF |
+| XOR2xp5_ASAP7_75t_L | ff | 4 | 0 | 3.93 | 48/72 | 4.16 | 54/72 | 2.80 | 57/72 | 1.06 | 71/72 | B->Y A=0, rise input, 320 ps, 2.88 fF |
+| MAJx2_ASAP7_75t_SL | ff | 6 | 0 | 6.57 | 83/108 | 3.13 | 85/108 | 2.18 | 87/108 | 0.83 | 108/108 | C->Y A=1 B=0, rise input, 320 ps, 1.44 fF |
+
+## Stage tables
+
+The interpolation error is the worst error of a committed table on the grid lines held back from it, in percent of the stage's on-current, and the limit is 0.1 %. The law errors are taken on the same lines, in percent of each device's on-current, and each is the worst over both devices and every table of the cell.
+
+| cell | corner | tables | gate lines | output lines | interpolation error (%) | linear, printed (%) | linear, smooth (%) | saturation, printed (%) | saturation, smooth (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| INVx8_ASAP7_75t_SL | tt | 1 | 0 | 5.5 | 6.2 | +0.00 | -0.06 | 3.64 | A->Y, fall input, 320 ps, 5.76 fF |
-| BUFx4_ASAP7_75t_L | tt | 1 | 0 | 6.8 | 8.4 | +0.00 | +0.00 | 1.62 | A->Y, fall input, 320 ps, 23.04 fF |
-| AOI22xp5_ASAP7_75t_R | tt | 12 | 0 | 11.6 | 8.0 | -0.69 | -2.07 | 4.86 | A1->Y A2=1 B2=1 B1=0, rise input, 320 ps, 0.36 fF |
-| XOR2xp5_ASAP7_75t_L | tt | 4 | 0 | 11.9 | 7.7 | -0.31 | +1.23 | 2.63 | B->Y A=1, fall input, 320 ps, 0.36 fF |
-| MAJx2_ASAP7_75t_SL | tt | 6 | 0 | 6.1 | 8.9 | +0.01 | +0.00 | 4.74 | B->Y A=1 C=0, fall input, 320 ps, 11.52 fF |
-| FAx1_ASAP7_75t_R | tt | 18 | 0 | 11.4 | 10.5 | +4.23 | -7.25 | 10.30 | CI->SN A=0 B=1, fall input, 5 ps, 0.72 fF |
-| INVx8_ASAP7_75t_SL | ss | 1 | 0 | 7.6 | 4.3 | +0.00 | -0.07 | 3.30 | A->Y, fall input, 320 ps, 5.76 fF |
-| BUFx4_ASAP7_75t_L | ss | 1 | 0 | 6.2 | 7.9 | +0.00 | -0.01 | 1.44 | A->Y, fall input, 5 ps, 23.04 fF |
-| AOI22xp5_ASAP7_75t_R | ss | 12 | 0 | 8.6 | 10.3 | +0.65 | +2.73 | 5.16 | A1->Y A2=1 B2=1 B1=0, fall input, 320 ps, 0.36 fF |
-| XOR2xp5_ASAP7_75t_L | ss | 4 | 0 | 11.1 | 6.7 | +0.40 | +2.09 | 3.01 | B->Y A=1, fall input, 320 ps, 0.36 fF |
-| MAJx2_ASAP7_75t_SL | ss | 6 | 0 | 5.0 | 8.4 | +0.00 | +0.00 | 4.57 | C->Y A=1 B=0, fall input, 320 ps, 1.44 fF |
-| FAx1_ASAP7_75t_R | ss | 18 | 0 | 10.0 | 11.5 | -1.84 | +5.32 | 11.00 | CI->SN A=0 B=1, fall input, 5 ps, 0.72 fF |
-| INVx8_ASAP7_75t_SL | ff | 1 | 0 | 4.0 | 8.3 | +0.01 | -0.02 | 4.29 | A->Y, rise input, 320 ps, 5.76 fF |
-| BUFx4_ASAP7_75t_L | ff | 1 | 0 | 9.4 | 3.7 | +0.00 | +0.00 | 2.20 | A->Y, rise input, 320 ps, 23.04 fF |
-| AOI22xp5_ASAP7_75t_R | ff | 12 | 0 | 8.6 | 10.2 | -0.73 | -2.19 | 7.29 | A1->Y A2=1 B2=1 B1=0, rise input, 320 ps, 0.36 fF |
-| XOR2xp5_ASAP7_75t_L | ff | 4 | 0 | 9.7 | 8.5 | -0.34 | +0.96 | 3.93 | B->Y A=1, fall input, 320 ps, 0.36 fF |
-| MAJx2_ASAP7_75t_SL | ff | 6 | 0 | 10.0 | 4.3 | +0.01 | +0.00 | 6.57 | B->Y A=0 C=1, rise input, 320 ps, 11.52 fF |
+| INVx8_ASAP7_75t_SL | tt | 1 | 13 | 22 | 0.087 | 8.0 | 7.6 | 7.6 | 7.0 |
+| BUFx4_ASAP7_75t_L | tt | 2 | 13 to 18 | 20 to 24 | 0.091 | 9.3 | 8.7 | 9.7 | 8.5 |
+| AOI22xp5_ASAP7_75t_R | tt | 12 | 13 to 15 | 24 to 30 | 0.099 | 9.3 | 8.8 | 10.9 | 9.6 |
+| XOR2xp5_ASAP7_75t_L | tt | 8 | 13 to 18 | 20 to 30 | 0.099 | 10.6 | 9.8 | 10.2 | 8.9 |
+| MAJx2_ASAP7_75t_SL | tt | 12 | 14 to 18 | 20 to 30 | 0.098 | 11.9 | 11.4 | 12.1 | 11.4 |
+| FAx1_ASAP7_75t_R | tt | 24 | 14 to 20 | 24 to 33 | 0.098 | 11.0 | 13.5 | 12.5 | 12.5 |
+| INVx8_ASAP7_75t_SL | ss | 1 | 11 | 20 | 0.086 | 9.0 | 6.4 | 8.8 | 8.3 |
+| BUFx4_ASAP7_75t_L | ss | 2 | 12 to 16 | 18 to 20 | 0.097 | 9.3 | 7.5 | 8.9 | 8.6 |
+| AOI22xp5_ASAP7_75t_R | ss | 12 | 11 to 14 | 20 to 24 | 0.099 | 9.6 | 8.9 | 9.4 | 8.2 |
+| XOR2xp5_ASAP7_75t_L | ss | 8 | 11 to 14 | 18 to 24 | 0.099 | 11.3 | 10.3 | 10.3 | 9.5 |
+| MAJx2_ASAP7_75t_SL | ss | 12 | 12 to 15 | 18 to 27 | 0.098 | 10.0 | 9.1 | 11.1 | 10.1 |
+| FAx1_ASAP7_75t_R | ss | 24 | 11 to 18 | 18 to 24 | 0.098 | 10.1 | 9.0 | 11.2 | 12.3 |
+| INVx8_ASAP7_75t_SL | ff | 1 | 13 | 20 | 0.098 | 9.9 | 6.8 | 9.1 | 8.6 |
+| BUFx4_ASAP7_75t_L | ff | 2 | 13 to 20 | 22 to 24 | 0.100 | 9.5 | 8.8 | 9.3 | 8.6 |
+| AOI22xp5_ASAP7_75t_R | ff | 12 | 15 to 18 | 27 to 30 | 0.096 | 12.5 | 11.3 | 11.2 | 10.4 |
+| XOR2xp5_ASAP7_75t_L | ff | 8 | 16 to 20 | 24 to 37 | 0.098 | 10.7 | 10.0 | 12.2 | 11.3 |
+| MAJx2_ASAP7_75t_SL | ff | 12 | 16 to 20 | 24 to 30 | 0.099 | 10.0 | 9.8 | 10.6 | 11.0 |
 
-## Arcs at tt
+## Arcs
 
-| cell | arc | gate net | NMOS linear (%) | NMOS saturation (%) | PMOS linear (%) | PMOS saturation (%) | C_m (fF) | C_d (fF) | C_m AC (%) | C_d AC (%) | delay share | slew share |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| INVx8_ASAP7_75t_SL | A->Y | A (pin) | 5.5 | 6.2 | 3.1 | 4.4 | 1.215 | 0.167 | +0.00 | -0.06 | 1.06 | 3.64 |
-| BUFx4_ASAP7_75t_L | A->Y | 4 | 3.8 | 8.4 | 6.8 | 3.5 | 0.623 | 0.098 | +0.00 | +0.00 | 1.17 | 1.62 |
-| AOI22xp5_ASAP7_75t_R | A1->Y A2=1 B2=0 B1=0 | A1 (pin) | 11.6 | 7.1 | 8.5 | 4.9 | 0.048 | 0.558 | -0.19 | -1.23 | 4.44 | 4.09 |
-| AOI22xp5_ASAP7_75t_R | A1->Y A2=1 B2=0 B1=1 | A1 (pin) | 11.6 | 7.1 | 9.1 | 6.0 | 0.045 | 0.496 | -0.25 | -1.49 | 4.11 | 4.69 |
-| AOI22xp5_ASAP7_75t_R | A1->Y A2=1 B2=1 B1=0 | A1 (pin) | 11.6 | 7.1 | 9.1 | 6.0 | 0.045 | 0.596 | -0.21 | +0.02 | 4.41 | 4.86 |
-| AOI22xp5_ASAP7_75t_R | A2->Y A1=1 B2=0 B1=0 | A2 (pin) | 4.5 | 8.0 | 8.5 | 4.9 | 0.123 | 0.432 | -0.58 | -1.72 | 3.40 | 3.05 |
-| AOI22xp5_ASAP7_75t_R | A2->Y A1=1 B2=0 B1=1 | A2 (pin) | 4.5 | 8.0 | 9.1 | 6.0 | 0.120 | 0.370 | -0.69 | -2.07 | 3.32 | 2.79 |
-| AOI22xp5_ASAP7_75t_R | A2->Y A1=1 B2=1 B1=0 | A2 (pin) | 4.5 | 8.0 | 9.1 | 6.0 | 0.120 | 0.471 | -0.57 | -0.33 | 2.74 | 2.72 |
-| AOI22xp5_ASAP7_75t_R | B2->Y A1=0 A2=0 B1=1 | B2 (pin) | 4.5 | 8.0 | 3.8 | 7.3 | 0.183 | 0.202 | +0.00 | +0.01 | 1.97 | 2.10 |
-| AOI22xp5_ASAP7_75t_R | B2->Y A1=0 A2=1 B1=1 | B2 (pin) | 4.5 | 8.0 | 3.6 | 8.0 | 0.188 | 0.307 | +0.00 | +1.67 | 2.72 | 2.59 |
-| AOI22xp5_ASAP7_75t_R | B2->Y A1=1 A2=0 B1=1 | B2 (pin) | 4.5 | 8.0 | 3.6 | 8.0 | 0.188 | 0.206 | +0.00 | +0.01 | 2.09 | 1.92 |
-| AOI22xp5_ASAP7_75t_R | B1->Y A1=0 A2=0 B2=1 | B1 (pin) | 11.6 | 7.1 | 3.8 | 7.3 | 0.116 | 0.320 | +0.47 | +0.49 | 4.67 | 4.41 |
-| AOI22xp5_ASAP7_75t_R | B1->Y A1=0 A2=1 B2=1 | B1 (pin) | 11.6 | 7.1 | 3.6 | 8.0 | 0.121 | 0.424 | +0.37 | +1.90 | 4.74 | 4.71 |
-| AOI22xp5_ASAP7_75t_R | B1->Y A1=1 A2=0 B2=1 | B1 (pin) | 11.6 | 7.1 | 3.6 | 8.0 | 0.121 | 0.323 | +0.46 | +0.48 | 4.59 | 4.35 |
-| XOR2xp5_ASAP7_75t_L | A->Y B=0 | 5 | 5.6 | 6.1 | 11.6 | 6.0 | 0.197 | 0.243 | +0.00 | +0.00 | 1.56 | 1.71 |
-| XOR2xp5_ASAP7_75t_L | A->Y B=1 | A (pin) | 6.8 | 7.7 | 5.0 | 6.6 | 0.049 | 0.563 | +0.07 | +1.23 | 2.51 | 1.40 |
-| XOR2xp5_ASAP7_75t_L | B->Y A=0 | 5 | 5.6 | 6.1 | 11.9 | 6.4 | 0.197 | 0.302 | +0.00 | +0.85 | 1.26 | 2.12 |
-| XOR2xp5_ASAP7_75t_L | B->Y A=1 | B (pin) | 9.9 | 3.6 | 5.0 | 6.6 | 0.126 | 0.427 | -0.31 | +1.00 | 1.83 | 2.63 |
-| MAJx2_ASAP7_75t_SL | A->Y B=0 C=1 | 6 | 5.6 | 8.9 | 6.1 | 3.4 | 0.323 | 0.051 | +0.01 | +0.00 | 2.46 | 4.11 |
-| MAJx2_ASAP7_75t_SL | A->Y B=1 C=0 | 6 | 5.6 | 8.9 | 6.1 | 3.4 | 0.323 | 0.051 | +0.01 | +0.00 | 2.45 | 4.09 |
-| MAJx2_ASAP7_75t_SL | B->Y A=0 C=1 | 6 | 5.6 | 8.9 | 6.1 | 3.4 | 0.323 | 0.051 | +0.01 | +0.00 | 2.45 | 4.23 |
-| MAJx2_ASAP7_75t_SL | B->Y A=1 C=0 | 6 | 5.6 | 8.9 | 6.1 | 3.4 | 0.323 | 0.051 | +0.01 | +0.00 | 2.80 | 4.74 |
-| MAJx2_ASAP7_75t_SL | C->Y A=0 B=1 | 6 | 5.6 | 8.9 | 6.1 | 3.4 | 0.323 | 0.051 | +0.01 | +0.00 | 3.08 | 4.37 |
-| MAJx2_ASAP7_75t_SL | C->Y A=1 B=0 | 6 | 5.6 | 8.9 | 6.1 | 3.4 | 0.323 | 0.051 | +0.01 | +0.00 | 2.97 | 4.54 |
-| FAx1_ASAP7_75t_R | A->CON B=0 CI=1 | A (pin) | 11.3 | 7.3 | 8.9 | 6.0 | -0.005 | 1.196 | +2.17 | -2.55 | 2.99 | 1.77 |
-| FAx1_ASAP7_75t_R | A->CON B=1 CI=0 | A (pin) | 11.4 | 7.1 | 8.9 | 6.1 | 0.018 | 1.223 | +0.30 | -4.19 | 2.77 | 2.27 |
-| FAx1_ASAP7_75t_R | B->CON A=0 CI=1 | B (pin) | 11.4 | 7.1 | 3.5 | 8.1 | 0.251 | 0.927 | +0.65 | +0.18 | 1.95 | 1.80 |
-| FAx1_ASAP7_75t_R | B->CON A=1 CI=0 | B (pin) | 4.4 | 8.1 | 8.9 | 6.0 | 0.275 | 0.994 | -1.04 | -4.32 | 0.82 | 1.16 |
-| FAx1_ASAP7_75t_R | CI->CON A=0 B=1 | CI (pin) | 4.4 | 8.1 | 3.5 | 8.2 | 0.013 | 1.124 | +4.23 | -4.74 | 1.25 | 1.90 |
-| FAx1_ASAP7_75t_R | CI->CON A=1 B=0 | CI (pin) | 4.4 | 8.2 | 3.5 | 8.1 | 0.016 | 1.164 | +3.88 | -7.25 | 0.82 | 1.26 |
-| FAx1_ASAP7_75t_R | A->SN B=0 CI=0 | A (pin) | 11.3 | 7.2 | 10.2 | 5.2 | 0.095 | 0.609 | -0.46 | -0.32 | 3.41 | 1.94 |
-| FAx1_ASAP7_75t_R | A->SN B=0 CI=1 | CON | 4.4 | 7.5 | 4.7 | 9.6 | 0.198 | 0.414 | +0.00 | +3.65 | 1.19 | 1.43 |
-| FAx1_ASAP7_75t_R | A->SN B=1 CI=0 | CON | 4.4 | 7.5 | 4.7 | 9.6 | 0.198 | 0.485 | +0.00 | -5.34 | 1.77 | 1.25 |
-| FAx1_ASAP7_75t_R | A->SN B=1 CI=1 | A (pin) | 11.4 | 6.1 | 9.0 | 6.0 | 0.101 | 0.587 | -0.99 | -0.03 | 3.60 | 2.20 |
-| FAx1_ASAP7_75t_R | B->SN A=0 CI=0 | B (pin) | 11.3 | 7.2 | 8.7 | 8.6 | 0.075 | 0.715 | -0.66 | -2.34 | 4.03 | 2.26 |
-| FAx1_ASAP7_75t_R | B->SN A=0 CI=1 | CON | 4.4 | 7.4 | 4.7 | 9.7 | 0.198 | 0.360 | +0.00 | +2.28 | 0.99 | 1.52 |
-| FAx1_ASAP7_75t_R | B->SN A=1 CI=0 | CON | 4.4 | 7.6 | 4.7 | 9.5 | 0.198 | 0.404 | +0.00 | -3.72 | 1.43 | 1.36 |
-| FAx1_ASAP7_75t_R | B->SN A=1 CI=1 | B (pin) | 9.2 | 10.5 | 9.0 | 6.0 | 0.077 | 0.667 | -0.80 | +0.92 | 4.53 | 1.79 |
-| FAx1_ASAP7_75t_R | CI->SN A=0 B=0 | CI (pin) | 11.4 | 7.1 | 4.2 | 9.0 | 0.256 | 0.431 | +0.70 | +0.27 | 2.76 | 1.83 |
-| FAx1_ASAP7_75t_R | CI->SN A=0 B=1 | CON | 4.4 | 7.5 | 4.7 | 9.6 | 0.198 | 0.463 | +0.00 | -2.75 | 1.09 | 10.30 |
-| FAx1_ASAP7_75t_R | CI->SN A=1 B=0 | CON | 4.4 | 7.5 | 4.7 | 9.6 | 0.198 | 0.435 | +0.00 | +0.88 | 1.23 | 9.52 |
-| FAx1_ASAP7_75t_R | CI->SN A=1 B=1 | CI (pin) | 4.8 | 9.8 | 9.1 | 6.0 | 0.279 | 0.433 | -2.17 | -1.78 | 2.70 | 1.53 |
+The chain runs from the input pin through the output net of each stage. A net that toggles under the arc and is held at its final level in a stage is named after the chain. Each share is the worst of the arc's points. The AC difference is the largest difference between an entry of the AC run's matrix and the same entry from the charge runs, in percent of the diagonal entry of the net that takes the charge.
 
-## Arcs at ss
+### At tt
 
-| cell | arc | gate net | NMOS linear (%) | NMOS saturation (%) | PMOS linear (%) | PMOS saturation (%) | C_m (fF) | C_d (fF) | C_m AC (%) | C_d AC (%) | delay share | slew share |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| INVx8_ASAP7_75t_SL | A->Y | A (pin) | 7.6 | 4.3 | 3.3 | 4.2 | 1.183 | 0.185 | +0.00 | -0.07 | 1.04 | 3.30 |
-| BUFx4_ASAP7_75t_L | A->Y | 4 | 4.7 | 7.9 | 6.2 | 3.7 | 0.602 | 0.099 | +0.00 | -0.01 | 1.09 | 1.44 |
-| AOI22xp5_ASAP7_75t_R | A1->Y A2=1 B2=0 B1=0 | A1 (pin) | 4.3 | 10.3 | 7.7 | 5.0 | 0.043 | 0.515 | +0.20 | -0.34 | 3.59 | 2.80 |
-| AOI22xp5_ASAP7_75t_R | A1->Y A2=1 B2=0 B1=1 | A1 (pin) | 4.3 | 10.3 | 8.6 | 5.8 | 0.039 | 0.463 | +0.18 | -0.51 | 4.97 | 3.27 |
-| AOI22xp5_ASAP7_75t_R | A1->Y A2=1 B2=1 B1=0 | A1 (pin) | 4.3 | 10.3 | 8.6 | 5.8 | 0.039 | 0.545 | +0.16 | +1.41 | 5.16 | 3.60 |
-| AOI22xp5_ASAP7_75t_R | A2->Y A1=1 B2=0 B1=0 | A2 (pin) | 5.1 | 6.2 | 7.7 | 5.0 | 0.113 | 0.404 | -0.30 | -0.90 | 2.61 | 1.84 |
-| AOI22xp5_ASAP7_75t_R | A2->Y A1=1 B2=0 B1=1 | A2 (pin) | 5.1 | 6.2 | 8.6 | 5.8 | 0.110 | 0.352 | -0.38 | -1.16 | 2.40 | 2.35 |
-| AOI22xp5_ASAP7_75t_R | A2->Y A1=1 B2=1 B1=0 | A2 (pin) | 5.1 | 6.2 | 8.6 | 5.8 | 0.110 | 0.434 | -0.32 | +1.01 | 2.71 | 2.53 |
-| AOI22xp5_ASAP7_75t_R | B2->Y A1=0 A2=0 B1=1 | B2 (pin) | 5.1 | 6.2 | 4.1 | 7.4 | 0.171 | 0.199 | +0.00 | +0.01 | 0.93 | 0.84 |
-| AOI22xp5_ASAP7_75t_R | B2->Y A1=0 A2=1 B1=1 | B2 (pin) | 5.1 | 6.2 | 3.8 | 8.3 | 0.174 | 0.284 | +0.00 | +2.37 | 1.63 | 1.24 |
-| AOI22xp5_ASAP7_75t_R | B2->Y A1=1 A2=0 B1=1 | B2 (pin) | 5.1 | 6.2 | 3.8 | 8.3 | 0.174 | 0.203 | +0.00 | +0.01 | 0.89 | 0.61 |
-| AOI22xp5_ASAP7_75t_R | B1->Y A1=0 A2=0 B2=1 | B1 (pin) | 4.3 | 10.3 | 4.1 | 7.4 | 0.108 | 0.302 | +0.65 | +0.68 | 4.16 | 2.84 |
-| AOI22xp5_ASAP7_75t_R | B1->Y A1=0 A2=1 B2=1 | B1 (pin) | 4.3 | 10.3 | 3.8 | 8.3 | 0.112 | 0.387 | +0.54 | +2.73 | 4.25 | 3.20 |
-| AOI22xp5_ASAP7_75t_R | B1->Y A1=1 A2=0 B2=1 | B1 (pin) | 4.3 | 10.3 | 3.8 | 8.3 | 0.112 | 0.305 | +0.64 | +0.67 | 4.03 | 2.73 |
-| XOR2xp5_ASAP7_75t_L | A->Y B=0 | 5 | 5.4 | 5.9 | 10.8 | 5.6 | 0.187 | 0.241 | +0.00 | +0.00 | 1.42 | 1.96 |
-| XOR2xp5_ASAP7_75t_L | A->Y B=1 | A (pin) | 7.1 | 6.7 | 6.1 | 6.5 | 0.044 | 0.528 | +0.40 | +2.09 | 1.96 | 1.21 |
-| XOR2xp5_ASAP7_75t_L | B->Y A=0 | 5 | 5.4 | 5.9 | 11.1 | 5.9 | 0.187 | 0.290 | +0.00 | +1.15 | 1.51 | 2.43 |
-| XOR2xp5_ASAP7_75t_L | B->Y A=1 | B (pin) | 9.8 | 3.1 | 6.1 | 6.5 | 0.115 | 0.407 | -0.12 | +1.81 | 1.47 | 3.01 |
-| MAJx2_ASAP7_75t_SL | A->Y B=0 C=1 | 6 | 4.0 | 8.4 | 5.0 | 3.1 | 0.312 | 0.052 | +0.00 | +0.00 | 2.21 | 3.87 |
-| MAJx2_ASAP7_75t_SL | A->Y B=1 C=0 | 6 | 4.0 | 8.4 | 5.0 | 3.1 | 0.312 | 0.052 | +0.00 | +0.00 | 2.22 | 3.99 |
-| MAJx2_ASAP7_75t_SL | B->Y A=0 C=1 | 6 | 4.0 | 8.4 | 5.0 | 3.1 | 0.312 | 0.052 | +0.00 | +0.00 | 2.24 | 4.49 |
-| MAJx2_ASAP7_75t_SL | B->Y A=1 C=0 | 6 | 4.0 | 8.4 | 5.0 | 3.1 | 0.312 | 0.052 | +0.00 | +0.00 | 2.29 | 4.26 |
-| MAJx2_ASAP7_75t_SL | C->Y A=0 B=1 | 6 | 4.0 | 8.4 | 5.0 | 3.1 | 0.312 | 0.052 | +0.00 | +0.00 | 2.47 | 4.47 |
-| MAJx2_ASAP7_75t_SL | C->Y A=1 B=0 | 6 | 4.0 | 8.4 | 5.0 | 3.1 | 0.312 | 0.052 | +0.00 | +0.00 | 2.37 | 4.57 |
-| FAx1_ASAP7_75t_R | A->CON B=0 CI=1 | A (pin) | 4.1 | 10.4 | 8.5 | 5.8 | 0.034 | 1.033 | -0.21 | +3.83 | 3.15 | 1.93 |
-| FAx1_ASAP7_75t_R | A->CON B=1 CI=0 | A (pin) | 4.2 | 10.3 | 8.5 | 5.8 | 0.043 | 1.072 | -1.09 | +0.99 | 2.73 | 1.73 |
-| FAx1_ASAP7_75t_R | B->CON A=0 CI=1 | B (pin) | 4.2 | 10.3 | 3.7 | 8.4 | 0.237 | 0.822 | +0.39 | +3.69 | 1.89 | 1.96 |
-| FAx1_ASAP7_75t_R | B->CON A=1 CI=0 | B (pin) | 5.0 | 6.3 | 8.5 | 5.8 | 0.262 | 0.891 | -1.21 | -1.08 | 0.91 | 1.13 |
-| FAx1_ASAP7_75t_R | CI->CON A=0 B=1 | CI (pin) | 5.0 | 6.3 | 3.7 | 8.5 | 0.070 | 0.943 | +1.35 | +1.93 | 1.38 | 2.11 |
-| FAx1_ASAP7_75t_R | CI->CON A=1 B=0 | CI (pin) | 5.0 | 6.3 | 3.7 | 8.4 | 0.075 | 0.984 | +0.67 | -0.35 | 0.78 | 1.81 |
-| FAx1_ASAP7_75t_R | A->SN B=0 CI=0 | A (pin) | 4.1 | 10.4 | 10.0 | 5.8 | 0.090 | 0.559 | -0.40 | +3.80 | 4.01 | 1.74 |
-| FAx1_ASAP7_75t_R | A->SN B=0 CI=1 | CON | 4.7 | 6.6 | 4.6 | 10.1 | 0.184 | 0.378 | +0.00 | +5.32 | 1.33 | 2.14 |
-| FAx1_ASAP7_75t_R | A->SN B=1 CI=0 | CON | 4.7 | 6.7 | 4.7 | 10.1 | 0.184 | 0.454 | +0.00 | -3.44 | 1.55 | 1.98 |
-| FAx1_ASAP7_75t_R | A->SN B=1 CI=1 | A (pin) | 4.4 | 11.5 | 8.6 | 5.8 | 0.093 | 0.541 | -0.53 | +2.72 | 3.88 | 2.48 |
-| FAx1_ASAP7_75t_R | B->SN A=0 CI=0 | B (pin) | 4.1 | 10.4 | 7.8 | 7.4 | 0.073 | 0.653 | -0.87 | +1.77 | 3.91 | 1.77 |
-| FAx1_ASAP7_75t_R | B->SN A=0 CI=1 | CON | 4.7 | 6.6 | 4.7 | 10.2 | 0.184 | 0.336 | +0.00 | +3.28 | 1.30 | 2.36 |
-| FAx1_ASAP7_75t_R | B->SN A=1 CI=0 | CON | 4.7 | 6.7 | 4.6 | 10.0 | 0.184 | 0.383 | +0.00 | -2.28 | 1.25 | 1.92 |
-| FAx1_ASAP7_75t_R | B->SN A=1 CI=1 | B (pin) | 7.7 | 11.5 | 8.6 | 5.8 | 0.073 | 0.604 | -0.60 | +4.34 | 4.60 | 1.80 |
-| FAx1_ASAP7_75t_R | CI->SN A=0 B=0 | CI (pin) | 4.2 | 10.3 | 3.9 | 9.6 | 0.239 | 0.396 | +0.42 | +4.01 | 2.45 | 1.49 |
-| FAx1_ASAP7_75t_R | CI->SN A=0 B=1 | CON | 4.7 | 6.6 | 4.7 | 10.1 | 0.184 | 0.430 | +0.00 | -1.01 | 1.07 | 11.00 |
-| FAx1_ASAP7_75t_R | CI->SN A=1 B=0 | CON | 4.7 | 6.7 | 4.7 | 10.1 | 0.184 | 0.401 | +0.00 | +2.66 | 1.03 | 10.74 |
-| FAx1_ASAP7_75t_R | CI->SN A=1 B=1 | CI (pin) | 4.8 | 7.1 | 8.6 | 5.8 | 0.260 | 0.400 | -1.84 | +1.24 | 1.72 | 1.42 |
+| cell | arc | chain | first landing | printed law | smooth law | table | symmetric ties | AC difference (%) |
+|---|---|---|---|---|---|---|---|---|
+| INVx8_ASAP7_75t_SL | A->Y | A -> Y | 3.64 | 4.44 | 2.50 | 0.30 | 0.41 | 0.05 |
+| BUFx4_ASAP7_75t_L | A->Y | A -> 4 -> Y | 1.62 | 1.00 | 1.17 | 0.52 | 0.54 | 0.01 |
+| AOI22xp5_ASAP7_75t_R | A1->Y A2=1 B2=0 B1=0 | A1 -> Y | 4.44 | 4.22 | 1.61 | 1.22 | 1.54 | 1.42 |
+| AOI22xp5_ASAP7_75t_R | A1->Y A2=1 B2=0 B1=1 | A1 -> Y | 4.69 | 4.85 | 1.58 | 1.08 | 1.16 | 1.74 |
+| AOI22xp5_ASAP7_75t_R | A1->Y A2=1 B2=1 B1=0 | A1 -> Y | 4.86 | 5.04 | 1.63 | 1.23 | 1.46 | 0.30 |
+| AOI22xp5_ASAP7_75t_R | A2->Y A1=1 B2=0 B1=0 | A2 -> Y | 3.40 | 3.56 | 2.43 | 1.72 | 1.58 | 2.29 |
+| AOI22xp5_ASAP7_75t_R | A2->Y A1=1 B2=0 B1=1 | A2 -> Y | 3.32 | 3.38 | 1.61 | 1.27 | 1.26 | 2.76 |
+| AOI22xp5_ASAP7_75t_R | A2->Y A1=1 B2=1 B1=0 | A2 -> Y | 2.74 | 2.83 | 1.83 | 1.46 | 1.46 | 0.90 |
+| AOI22xp5_ASAP7_75t_R | B2->Y A1=0 A2=0 B1=1 | B2 -> Y | 2.10 | 1.50 | 1.03 | 0.58 | 0.51 | 0.01 |
+| AOI22xp5_ASAP7_75t_R | B2->Y A1=0 A2=1 B1=1 | B2 -> Y | 2.72 | 1.98 | 1.50 | 1.06 | 1.01 | 1.66 |
+| AOI22xp5_ASAP7_75t_R | B2->Y A1=1 A2=0 B1=1 | B2 -> Y | 2.09 | 1.25 | 1.24 | 0.71 | 0.65 | 0.01 |
+| AOI22xp5_ASAP7_75t_R | B1->Y A1=0 A2=0 B2=1 | B1 -> Y | 4.67 | 4.75 | 1.09 | 0.92 | 1.12 | 0.95 |
+| AOI22xp5_ASAP7_75t_R | B1->Y A1=0 A2=1 B2=1 | B1 -> Y | 4.74 | 4.98 | 0.99 | 1.40 | 1.58 | 2.27 |
+| AOI22xp5_ASAP7_75t_R | B1->Y A1=1 A2=0 B2=1 | B1 -> Y | 4.59 | 4.65 | 1.49 | 0.80 | 1.00 | 0.94 |
+| XOR2xp5_ASAP7_75t_L | A->Y B=0 | A -> 5 -> Y (stage Y holds A) | 1.71 | 1.25 | 1.01 | 0.60 | 0.58 | 0.76 |
+| XOR2xp5_ASAP7_75t_L | A->Y B=1 | A -> Y | 2.51 | 2.08 | 1.96 | 0.54 | 0.92 | 1.30 |
+| XOR2xp5_ASAP7_75t_L | B->Y A=0 | B -> 5 -> Y (stage Y holds B) | 2.12 | 1.24 | 1.16 | 0.86 | 0.84 | 0.85 |
+| XOR2xp5_ASAP7_75t_L | B->Y A=1 | B -> Y | 2.63 | 2.45 | 1.89 | 0.81 | 0.63 | 0.68 |
+| MAJx2_ASAP7_75t_SL | A->Y B=0 C=1 | A -> 6 -> Y | 4.11 | 2.12 | 1.60 | 0.39 | 0.41 | 0.17 |
+| MAJx2_ASAP7_75t_SL | A->Y B=1 C=0 | A -> 6 -> Y | 4.09 | 1.98 | 1.38 | 0.26 | 0.28 | 0.88 |
+| MAJx2_ASAP7_75t_SL | B->Y A=0 C=1 | B -> 6 -> Y | 4.23 | 2.27 | 1.54 | 0.87 | 0.70 | 0.59 |
+| MAJx2_ASAP7_75t_SL | B->Y A=1 C=0 | B -> 6 -> Y | 4.74 | 2.19 | 1.22 | 0.43 | 0.82 | 1.83 |
+| MAJx2_ASAP7_75t_SL | C->Y A=0 B=1 | C -> 6 -> Y | 4.37 | 2.34 | 1.45 | 0.76 | 1.07 | 0.17 |
+| MAJx2_ASAP7_75t_SL | C->Y A=1 B=0 | C -> 6 -> Y | 4.54 | 2.29 | 1.42 | 0.80 | 1.16 | 1.27 |
+| FAx1_ASAP7_75t_R | A->CON B=0 CI=1 | A -> CON | 2.99 | 2.45 | 1.46 | 1.29 | 1.59 | 1.55 |
+| FAx1_ASAP7_75t_R | A->CON B=1 CI=0 | A -> CON | 2.77 | 2.45 | 1.14 | 0.57 | 1.56 | 3.89 |
+| FAx1_ASAP7_75t_R | B->CON A=0 CI=1 | B -> CON | 1.95 | 2.00 | 1.28 | 1.49 | 1.49 | 0.82 |
+| FAx1_ASAP7_75t_R | B->CON A=1 CI=0 | B -> CON | 1.16 | 1.29 | 1.70 | 1.71 | 1.48 | 5.35 |
+| FAx1_ASAP7_75t_R | CI->CON A=0 B=1 | CI -> CON | 1.90 | 1.50 | 1.67 | 1.48 | 1.35 | 3.95 |
+| FAx1_ASAP7_75t_R | CI->CON A=1 B=0 | CI -> CON | 1.26 | 1.57 | 1.81 | 1.64 | 1.44 | 3.77 |
+| FAx1_ASAP7_75t_R | A->SN B=0 CI=0 | A -> SN | 3.41 | 3.57 | 4.14 | 2.11 | 2.33 | 0.79 |
+| FAx1_ASAP7_75t_R | A->SN B=0 CI=1 | A -> CON -> SN (stage SN holds A) | 1.43 | 2.79 | 1.17 | 0.96 | 1.63 | 3.64 |
+| FAx1_ASAP7_75t_R | A->SN B=1 CI=0 | A -> CON -> SN (stage SN holds A) | 1.77 | 2.51 | 1.36 | 1.43 | 1.36 | 5.33 |
+| FAx1_ASAP7_75t_R | A->SN B=1 CI=1 | A -> SN | 3.60 | 3.16 | 2.28 | 1.61 | 1.92 | 1.02 |
+| FAx1_ASAP7_75t_R | B->SN A=0 CI=0 | B -> SN | 4.03 | 3.70 | 3.71 | 1.92 | 2.37 | 3.00 |
+| FAx1_ASAP7_75t_R | B->SN A=0 CI=1 | B -> CON -> SN (stage SN holds B) | 1.52 | 2.12 | 0.80 | 0.67 | 0.85 | 2.77 |
+| FAx1_ASAP7_75t_R | B->SN A=1 CI=0 | B -> CON -> SN (stage SN holds B) | 1.43 | 1.55 | 1.49 | 1.33 | 1.07 | 4.11 |
+| FAx1_ASAP7_75t_R | B->SN A=1 CI=1 | B -> SN | 4.53 | 4.01 | 3.73 | 1.37 | 2.36 | 0.36 |
+| FAx1_ASAP7_75t_R | CI->SN A=0 B=0 | CI -> SN | 2.76 | 2.40 | 3.56 | 1.90 | 2.06 | 0.97 |
+| FAx1_ASAP7_75t_R | CI->SN A=0 B=1 | CI -> CON -> SN (stage SN holds CI) | 10.30 | 2.47 | 2.15 | 1.99 | 6.55 | 2.75 |
+| FAx1_ASAP7_75t_R | CI->SN A=1 B=0 | CI -> CON -> SN (stage SN holds CI) | 9.52 | 7.20 | 7.12 | 7.44 | 7.41 | 2.02 |
+| FAx1_ASAP7_75t_R | CI->SN A=1 B=1 | CI -> SN | 2.70 | 1.98 | 1.84 | 1.42 | 1.34 | 3.95 |
 
-## Arcs at ff
+### At ss
 
-| cell | arc | gate net | NMOS linear (%) | NMOS saturation (%) | PMOS linear (%) | PMOS saturation (%) | C_m (fF) | C_d (fF) | C_m AC (%) | C_d AC (%) | delay share | slew share |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| INVx8_ASAP7_75t_SL | A->Y | A (pin) | 4.0 | 8.3 | 4.0 | 5.5 | 1.243 | 0.123 | +0.01 | -0.02 | 1.27 | 4.29 |
-| BUFx4_ASAP7_75t_L | A->Y | 4 | 9.4 | 3.7 | 5.7 | 3.7 | 0.645 | 0.091 | +0.00 | +0.00 | 1.31 | 2.20 |
-| AOI22xp5_ASAP7_75t_R | A1->Y A2=1 B2=0 B1=0 | A1 (pin) | 8.6 | 8.0 | 8.0 | 4.9 | 0.058 | 0.627 | -0.27 | -1.31 | 4.08 | 6.39 |
-| AOI22xp5_ASAP7_75t_R | A1->Y A2=1 B2=0 B1=1 | A1 (pin) | 8.6 | 8.0 | 6.2 | 6.8 | 0.054 | 0.543 | -0.34 | -1.63 | 5.28 | 7.26 |
-| AOI22xp5_ASAP7_75t_R | A1->Y A2=1 B2=1 B1=0 | A1 (pin) | 8.6 | 8.0 | 6.2 | 6.8 | 0.054 | 0.675 | -0.28 | -0.35 | 5.91 | 7.29 |
-| AOI22xp5_ASAP7_75t_R | A2->Y A1=1 B2=0 B1=0 | A2 (pin) | 4.2 | 10.2 | 8.0 | 4.9 | 0.139 | 0.480 | -0.59 | -1.75 | 4.98 | 3.33 |
-| AOI22xp5_ASAP7_75t_R | A2->Y A1=1 B2=0 B1=1 | A2 (pin) | 4.2 | 10.2 | 6.2 | 6.8 | 0.135 | 0.396 | -0.73 | -2.19 | 4.73 | 3.01 |
-| AOI22xp5_ASAP7_75t_R | A2->Y A1=1 B2=1 B1=0 | A2 (pin) | 4.2 | 10.2 | 6.2 | 6.8 | 0.135 | 0.527 | -0.58 | -0.66 | 4.47 | 2.95 |
-| AOI22xp5_ASAP7_75t_R | B2->Y A1=0 A2=0 B1=1 | B2 (pin) | 4.2 | 10.2 | 3.0 | 8.2 | 0.203 | 0.204 | +0.00 | +0.01 | 0.90 | 0.61 |
-| AOI22xp5_ASAP7_75t_R | B2->Y A1=0 A2=1 B1=1 | B2 (pin) | 4.2 | 10.2 | 3.5 | 8.9 | 0.209 | 0.340 | +0.00 | +1.32 | 1.58 | 0.95 |
-| AOI22xp5_ASAP7_75t_R | B2->Y A1=1 A2=0 B1=1 | B2 (pin) | 4.2 | 10.2 | 3.5 | 8.9 | 0.209 | 0.208 | +0.00 | +0.01 | 0.79 | 0.40 |
-| AOI22xp5_ASAP7_75t_R | B1->Y A1=0 A2=0 B2=1 | B1 (pin) | 8.6 | 8.0 | 3.0 | 8.2 | 0.129 | 0.344 | +0.38 | +0.40 | 6.21 | 5.69 |
-| AOI22xp5_ASAP7_75t_R | B1->Y A1=0 A2=1 B2=1 | B1 (pin) | 8.6 | 8.0 | 3.5 | 8.9 | 0.136 | 0.479 | +0.29 | +1.48 | 6.99 | 6.21 |
-| AOI22xp5_ASAP7_75t_R | B1->Y A1=1 A2=0 B2=1 | B1 (pin) | 8.6 | 8.0 | 3.5 | 8.9 | 0.136 | 0.348 | +0.37 | +0.39 | 6.86 | 5.83 |
-| XOR2xp5_ASAP7_75t_L | A->Y B=0 | 5 | 4.1 | 8.5 | 9.2 | 7.0 | 0.210 | 0.243 | +0.00 | +0.00 | 2.17 | 1.93 |
-| XOR2xp5_ASAP7_75t_L | A->Y B=1 | A (pin) | 6.0 | 8.1 | 5.6 | 7.0 | 0.058 | 0.612 | -0.03 | +0.96 | 2.86 | 1.97 |
-| XOR2xp5_ASAP7_75t_L | B->Y A=0 | 5 | 4.1 | 8.5 | 9.7 | 7.4 | 0.210 | 0.319 | +0.00 | +0.71 | 1.74 | 2.25 |
-| XOR2xp5_ASAP7_75t_L | B->Y A=1 | B (pin) | 7.1 | 5.9 | 5.6 | 7.0 | 0.142 | 0.453 | -0.34 | +0.78 | 1.77 | 3.93 |
-| MAJx2_ASAP7_75t_SL | A->Y B=0 C=1 | 6 | 10.0 | 4.3 | 6.2 | 3.7 | 0.332 | 0.047 | +0.01 | +0.00 | 2.72 | 5.64 |
-| MAJx2_ASAP7_75t_SL | A->Y B=1 C=0 | 6 | 10.0 | 4.3 | 6.2 | 3.7 | 0.332 | 0.047 | +0.01 | +0.00 | 2.69 | 5.71 |
-| MAJx2_ASAP7_75t_SL | B->Y A=0 C=1 | 6 | 10.0 | 4.3 | 6.2 | 3.7 | 0.332 | 0.047 | +0.01 | +0.00 | 2.67 | 6.57 |
-| MAJx2_ASAP7_75t_SL | B->Y A=1 C=0 | 6 | 10.0 | 4.3 | 6.2 | 3.7 | 0.332 | 0.047 | +0.01 | +0.00 | 2.59 | 5.76 |
-| MAJx2_ASAP7_75t_SL | C->Y A=0 B=1 | 6 | 10.0 | 4.3 | 6.2 | 3.7 | 0.332 | 0.047 | +0.01 | +0.00 | 2.89 | 5.99 |
-| MAJx2_ASAP7_75t_SL | C->Y A=1 B=0 | 6 | 10.0 | 4.3 | 6.2 | 3.7 | 0.332 | 0.047 | +0.01 | +0.00 | 2.82 | 5.87 |
+| cell | arc | chain | first landing | printed law | smooth law | table | symmetric ties | AC difference (%) |
+|---|---|---|---|---|---|---|---|---|
+| INVx8_ASAP7_75t_SL | A->Y | A -> Y | 3.30 | 3.61 | 2.01 | 0.21 | 0.33 | 0.06 |
+| BUFx4_ASAP7_75t_L | A->Y | A -> 4 -> Y | 1.44 | 1.14 | 1.19 | 0.58 | 0.59 | 0.00 |
+| AOI22xp5_ASAP7_75t_R | A1->Y A2=1 B2=0 B1=0 | A1 -> Y | 3.59 | 3.28 | 2.19 | 0.93 | 1.27 | 0.27 |
+| AOI22xp5_ASAP7_75t_R | A1->Y A2=1 B2=0 B1=1 | A1 -> Y | 4.97 | 4.67 | 2.53 | 1.27 | 1.60 | 0.33 |
+| AOI22xp5_ASAP7_75t_R | A1->Y A2=1 B2=1 B1=0 | A1 -> Y | 5.16 | 4.86 | 2.06 | 1.43 | 1.95 | 1.57 |
+| AOI22xp5_ASAP7_75t_R | A2->Y A1=1 B2=0 B1=0 | A2 -> Y | 2.61 | 2.25 | 2.07 | 1.46 | 1.26 | 1.20 |
+| AOI22xp5_ASAP7_75t_R | A2->Y A1=1 B2=0 B1=1 | A2 -> Y | 2.40 | 2.20 | 2.21 | 1.65 | 1.69 | 1.53 |
+| AOI22xp5_ASAP7_75t_R | A2->Y A1=1 B2=1 B1=0 | A2 -> Y | 2.71 | 2.38 | 2.42 | 1.83 | 1.88 | 0.69 |
+| AOI22xp5_ASAP7_75t_R | B2->Y A1=0 A2=0 B1=1 | B2 -> Y | 0.93 | 0.99 | 0.91 | 0.55 | 0.47 | 0.01 |
+| AOI22xp5_ASAP7_75t_R | B2->Y A1=0 A2=1 B1=1 | B2 -> Y | 1.63 | 1.64 | 1.05 | 0.80 | 0.76 | 2.37 |
+| AOI22xp5_ASAP7_75t_R | B2->Y A1=1 A2=0 B1=1 | B2 -> Y | 0.89 | 0.91 | 1.07 | 0.68 | 0.62 | 0.01 |
+| AOI22xp5_ASAP7_75t_R | B1->Y A1=0 A2=0 B2=1 | B1 -> Y | 4.16 | 4.21 | 1.85 | 0.81 | 1.07 | 1.33 |
+| AOI22xp5_ASAP7_75t_R | B1->Y A1=0 A2=1 B2=1 | B1 -> Y | 4.25 | 4.23 | 1.73 | 1.26 | 1.49 | 3.26 |
+| AOI22xp5_ASAP7_75t_R | B1->Y A1=1 A2=0 B2=1 | B1 -> Y | 4.03 | 4.04 | 2.63 | 0.79 | 0.93 | 1.31 |
+| XOR2xp5_ASAP7_75t_L | A->Y B=0 | A -> 5 -> Y (stage Y holds A) | 1.96 | 0.99 | 1.04 | 0.59 | 0.58 | 0.26 |
+| XOR2xp5_ASAP7_75t_L | A->Y B=1 | A -> Y | 1.96 | 1.90 | 2.76 | 0.51 | 1.22 | 2.49 |
+| XOR2xp5_ASAP7_75t_L | B->Y A=0 | B -> 5 -> Y (stage Y holds B) | 2.43 | 1.35 | 1.22 | 0.87 | 0.86 | 1.15 |
+| XOR2xp5_ASAP7_75t_L | B->Y A=1 | B -> Y | 3.01 | 2.71 | 1.81 | 0.96 | 0.90 | 1.69 |
+| MAJx2_ASAP7_75t_SL | A->Y B=0 C=1 | A -> 6 -> Y | 3.87 | 2.14 | 1.48 | 0.47 | 0.49 | 0.03 |
+| MAJx2_ASAP7_75t_SL | A->Y B=1 C=0 | A -> 6 -> Y | 3.99 | 1.96 | 1.33 | 0.30 | 0.31 | 1.04 |
+| MAJx2_ASAP7_75t_SL | B->Y A=0 C=1 | B -> 6 -> Y | 4.49 | 2.23 | 1.44 | 0.83 | 0.69 | 0.07 |
+| MAJx2_ASAP7_75t_SL | B->Y A=1 C=0 | B -> 6 -> Y | 4.26 | 1.77 | 1.37 | 0.49 | 1.15 | 2.40 |
+| MAJx2_ASAP7_75t_SL | C->Y A=0 B=1 | C -> 6 -> Y | 4.47 | 2.19 | 1.26 | 0.66 | 1.20 | 0.48 |
+| MAJx2_ASAP7_75t_SL | C->Y A=1 B=0 | C -> 6 -> Y | 4.57 | 2.17 | 1.28 | 0.76 | 1.61 | 1.86 |
+| FAx1_ASAP7_75t_R | A->CON B=0 CI=1 | A -> CON | 3.15 | 2.47 | 2.31 | 2.07 | 2.32 | 3.61 |
+| FAx1_ASAP7_75t_R | A->CON B=1 CI=0 | A -> CON | 2.73 | 2.01 | 1.50 | 1.43 | 2.33 | 0.80 |
+| FAx1_ASAP7_75t_R | B->CON A=0 CI=1 | B -> CON | 1.96 | 2.05 | 1.89 | 2.22 | 2.22 | 4.08 |
+| FAx1_ASAP7_75t_R | B->CON A=1 CI=0 | B -> CON | 1.13 | 1.11 | 1.54 | 1.94 | 1.10 | 2.28 |
+| FAx1_ASAP7_75t_R | CI->CON A=0 B=1 | CI -> CON | 2.11 | 2.22 | 2.05 | 2.23 | 2.15 | 3.28 |
+| FAx1_ASAP7_75t_R | CI->CON A=1 B=0 | CI -> CON | 1.81 | 1.91 | 1.86 | 2.09 | 2.07 | 0.63 |
+| FAx1_ASAP7_75t_R | A->SN B=0 CI=0 | A -> SN | 4.01 | 3.16 | 5.38 | 2.44 | 3.55 | 3.39 |
+| FAx1_ASAP7_75t_R | A->SN B=0 CI=1 | A -> CON -> SN (stage SN holds A) | 2.14 | 2.55 | 1.43 | 1.11 | 1.85 | 5.30 |
+| FAx1_ASAP7_75t_R | A->SN B=1 CI=0 | A -> CON -> SN (stage SN holds A) | 1.98 | 2.29 | 1.83 | 1.92 | 1.41 | 3.43 |
+| FAx1_ASAP7_75t_R | A->SN B=1 CI=1 | A -> SN | 3.88 | 2.72 | 2.80 | 1.69 | 2.77 | 2.18 |
+| FAx1_ASAP7_75t_R | B->SN A=0 CI=0 | B -> SN | 3.91 | 3.17 | 5.13 | 2.08 | 3.24 | 0.90 |
+| FAx1_ASAP7_75t_R | B->SN A=0 CI=1 | B -> CON -> SN (stage SN holds B) | 2.36 | 1.78 | 0.83 | 0.59 | 0.99 | 3.96 |
+| FAx1_ASAP7_75t_R | B->SN A=1 CI=0 | B -> CON -> SN (stage SN holds B) | 1.92 | 1.62 | 1.67 | 1.59 | 0.94 | 2.63 |
+| FAx1_ASAP7_75t_R | B->SN A=1 CI=1 | B -> SN | 4.60 | 4.00 | 4.77 | 1.94 | 3.40 | 3.74 |
+| FAx1_ASAP7_75t_R | CI->SN A=0 B=0 | CI -> SN | 2.45 | 2.06 | 4.75 | 2.15 | 2.34 | 4.43 |
+| FAx1_ASAP7_75t_R | CI->SN A=0 B=1 | CI -> CON -> SN (stage SN holds CI) | 11.00 | 2.60 | 2.22 | 1.95 | 1.99 | 1.89 |
+| FAx1_ASAP7_75t_R | CI->SN A=1 B=0 | CI -> CON -> SN (stage SN holds CI) | 10.74 | 2.24 | 2.20 | 1.57 | 1.58 | 2.65 |
+| FAx1_ASAP7_75t_R | CI->SN A=1 B=1 | CI -> SN | 1.72 | 1.36 | 2.01 | 1.17 | 1.18 | 1.08 |
+
+### At ff
+
+| cell | arc | chain | first landing | printed law | smooth law | table | symmetric ties | AC difference (%) |
+|---|---|---|---|---|---|---|---|---|
+| INVx8_ASAP7_75t_SL | A->Y | A -> Y | 4.29 | 5.14 | 3.06 | 0.39 | 0.51 | 0.02 |
+| BUFx4_ASAP7_75t_L | A->Y | A -> 4 -> Y | 2.20 | 1.17 | 1.25 | 0.46 | 0.53 | 0.04 |
+| AOI22xp5_ASAP7_75t_R | A1->Y A2=1 B2=0 B1=0 | A1 -> Y | 6.39 | 4.14 | 1.25 | 1.03 | 1.24 | 1.58 |
+| AOI22xp5_ASAP7_75t_R | A1->Y A2=1 B2=0 B1=1 | A1 -> Y | 7.26 | 4.27 | 1.17 | 0.78 | 0.79 | 1.98 |
+| AOI22xp5_ASAP7_75t_R | A1->Y A2=1 B2=1 B1=0 | A1 -> Y | 7.29 | 4.60 | 1.57 | 1.01 | 1.18 | 0.63 |
+| AOI22xp5_ASAP7_75t_R | A2->Y A1=1 B2=0 B1=0 | A2 -> Y | 4.98 | 3.97 | 2.10 | 1.55 | 1.54 | 2.33 |
+| AOI22xp5_ASAP7_75t_R | A2->Y A1=1 B2=0 B1=1 | A2 -> Y | 4.73 | 3.36 | 1.28 | 0.99 | 1.01 | 2.91 |
+| AOI22xp5_ASAP7_75t_R | A2->Y A1=1 B2=1 B1=0 | A2 -> Y | 4.47 | 3.16 | 1.56 | 1.17 | 1.06 | 1.24 |
+| AOI22xp5_ASAP7_75t_R | B2->Y A1=0 A2=0 B1=1 | B2 -> Y | 0.90 | 0.83 | 1.44 | 0.54 | 0.55 | 0.01 |
+| AOI22xp5_ASAP7_75t_R | B2->Y A1=0 A2=1 B1=1 | B2 -> Y | 1.58 | 1.65 | 1.73 | 1.03 | 1.03 | 1.32 |
+| AOI22xp5_ASAP7_75t_R | B2->Y A1=1 A2=0 B1=1 | B2 -> Y | 0.79 | 0.69 | 1.32 | 0.67 | 0.67 | 0.01 |
+| AOI22xp5_ASAP7_75t_R | B1->Y A1=0 A2=0 B2=1 | B1 -> Y | 6.21 | 3.45 | 1.57 | 0.83 | 0.96 | 0.78 |
+| AOI22xp5_ASAP7_75t_R | B1->Y A1=0 A2=1 B2=1 | B1 -> Y | 6.99 | 4.46 | 1.81 | 1.40 | 1.54 | 1.77 |
+| AOI22xp5_ASAP7_75t_R | B1->Y A1=1 A2=0 B2=1 | B1 -> Y | 6.86 | 4.00 | 1.49 | 0.79 | 0.94 | 0.76 |
+| XOR2xp5_ASAP7_75t_L | A->Y B=0 | A -> 5 -> Y (stage Y holds A) | 2.17 | 1.39 | 1.32 | 0.84 | 0.83 | 0.79 |
+| XOR2xp5_ASAP7_75t_L | A->Y B=1 | A -> Y | 2.86 | 3.06 | 2.37 | 0.30 | 0.74 | 0.93 |
+| XOR2xp5_ASAP7_75t_L | B->Y A=0 | B -> 5 -> Y (stage Y holds B) | 2.25 | 1.76 | 1.61 | 1.06 | 1.06 | 0.71 |
+| XOR2xp5_ASAP7_75t_L | B->Y A=1 | B -> Y | 3.93 | 4.16 | 2.80 | 0.59 | 0.58 | 0.44 |
+| MAJx2_ASAP7_75t_SL | A->Y B=0 C=1 | A -> 6 -> Y | 5.64 | 2.61 | 1.93 | 0.37 | 0.39 | 0.25 |
+| MAJx2_ASAP7_75t_SL | A->Y B=1 C=0 | A -> 6 -> Y | 5.71 | 2.45 | 1.70 | 0.22 | 0.26 | 0.68 |
+| MAJx2_ASAP7_75t_SL | B->Y A=0 C=1 | B -> 6 -> Y | 6.57 | 2.96 | 1.89 | 0.65 | 0.66 | 0.69 |
+| MAJx2_ASAP7_75t_SL | B->Y A=1 C=0 | B -> 6 -> Y | 5.76 | 2.59 | 1.79 | 0.36 | 0.67 | 1.39 |
+| MAJx2_ASAP7_75t_SL | C->Y A=0 B=1 | C -> 6 -> Y | 5.99 | 3.05 | 2.18 | 0.78 | 1.03 | 0.29 |
+| MAJx2_ASAP7_75t_SL | C->Y A=1 B=0 | C -> 6 -> Y | 5.87 | 3.13 | 2.13 | 0.83 | 1.09 | 0.90 |
+
+## Ties between nets
+
+The table model takes each tie as measured from both sides, so the charge into one net per volt on the other need not match its reverse, and it is the form we keep. The symmetric form takes the tie between two nets as measured with the later net ramped, in both directions, as the first landing's C_m was.
+
+| cell | corner | table | within | symmetric ties | within |
+|---|---|---|---|---|---|
+| INVx8_ASAP7_75t_SL | tt | 0.30 | 18/18 | 0.41 | 18/18 |
+| BUFx4_ASAP7_75t_L | tt | 0.52 | 18/18 | 0.54 | 18/18 |
+| AOI22xp5_ASAP7_75t_R | tt | 1.72 | 204/216 | 1.58 | 198/216 |
+| XOR2xp5_ASAP7_75t_L | tt | 0.86 | 72/72 | 0.92 | 72/72 |
+| MAJx2_ASAP7_75t_SL | tt | 0.87 | 108/108 | 1.16 | 103/108 |
+| FAx1_ASAP7_75t_R | tt | 7.44 | 279/324 | 7.41 | 245/324 |
+| INVx8_ASAP7_75t_SL | ss | 0.21 | 18/18 | 0.33 | 18/18 |
+| BUFx4_ASAP7_75t_L | ss | 0.58 | 18/18 | 0.59 | 18/18 |
+| AOI22xp5_ASAP7_75t_R | ss | 1.83 | 206/216 | 1.95 | 189/216 |
+| XOR2xp5_ASAP7_75t_L | ss | 0.96 | 72/72 | 1.22 | 69/72 |
+| MAJx2_ASAP7_75t_SL | ss | 0.83 | 108/108 | 1.61 | 95/108 |
+| FAx1_ASAP7_75t_R | ss | 2.44 | 272/324 | 3.55 | 241/324 |
+| INVx8_ASAP7_75t_SL | ff | 0.39 | 18/18 | 0.51 | 18/18 |
+| BUFx4_ASAP7_75t_L | ff | 0.46 | 18/18 | 0.53 | 18/18 |
+| AOI22xp5_ASAP7_75t_R | ff | 1.55 | 209/216 | 1.54 | 206/216 |
+| XOR2xp5_ASAP7_75t_L | ff | 1.06 | 71/72 | 1.06 | 71/72 |
+| MAJx2_ASAP7_75t_SL | ff | 0.83 | 108/108 | 1.09 | 104/108 |
 
 ## Rejected arcs
 
