@@ -23,6 +23,16 @@ def sweep(gate_top=VDD, drain_bottom=0.0, gate_points=15, drain_points=36):
     )
 
 
+def assert_region_counts(fit, true, gate, drain, held):
+    """The fit counts each region's points as the true law places them, held back and fitted apart."""
+    cut_off = gate <= true.threshold
+    linear = ~cut_off & (drain < true.saturation_voltage(gate))
+    expected = {"linear": linear, "saturation": ~cut_off & ~linear, "cut_off": cut_off}
+    for region, points in expected.items():
+        assert fit.errors[region]["points"] == (points & held).sum() > 0, region
+        assert fit.fitted_errors[region]["points"] == (points & ~held).sum(), region
+
+
 def held_mask(shape):
     return np.fromfunction(held_back, shape, dtype=int)
 
@@ -82,12 +92,7 @@ def test_region_counts_follow_the_true_model():
     fit = fit_device(gate, drain, true.current(gate, drain), VDD)
 
     held = held_mask(gate.shape)
-    cut_off = gate <= true.threshold
-    linear = ~cut_off & (drain < true.saturation_voltage(gate))
-    expected = {"linear": linear, "saturation": ~cut_off & ~linear, "cut_off": cut_off}
-    for region, points in expected.items():
-        assert fit.errors[region]["points"] == (points & held).sum() > 0, region
-        assert fit.fitted_errors[region]["points"] == (points & ~held).sum(), region
+    assert_region_counts(fit, true, gate, drain, held)
 
 
 def test_region_without_points_reports_none():
@@ -176,12 +181,7 @@ def test_smooth_fit_region_counts_follow_the_true_model():
 
     gate, drain = gate[:, INSIDE], drain[:, INSIDE]
     held = held_lines((15, WIDE_DRAIN_POINTS))[:, INSIDE]
-    cut_off = gate <= true.threshold
-    linear = ~cut_off & (drain < true.saturation_voltage(gate))
-    expected = {"linear": linear, "saturation": ~cut_off & ~linear, "cut_off": cut_off}
-    for region, points in expected.items():
-        assert fit.errors[region]["points"] == (points & held).sum() > 0, region
-        assert fit.fitted_errors[region]["points"] == (points & ~held).sum(), region
+    assert_region_counts(fit, true, gate, drain, held)
 
 
 def test_smooth_fit_record_round_trips():

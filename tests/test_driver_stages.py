@@ -133,7 +133,7 @@ def test_stage_sweep_refuses_current_that_leaves_through_another_device():
     grid_gate, grid_output = np.meshgrid(gate, output, indexing="ij")
     down = 1e-3 * np.clip(grid_gate - 0.2, 0, None) * grid_output
     up = 1e-3 * np.clip(0.5 - grid_gate, 0, None) * (0.7 - grid_output)
-    just_inside = 0.9 * decks.SEPARATION_SHARE * np.abs(down).max()
+    just_inside = 0.9 * baseline.SEPARATION_SHARE * np.abs(down).max()
 
     found = decks.stage_sweep("cell", gate, output, sweep_values(gate, output, up, down, down - up + just_inside))
     assert found.current == pytest.approx(up - down)

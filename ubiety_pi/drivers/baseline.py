@@ -180,24 +180,30 @@ def sweep_job(decks: StageDecks, transfer: dict) -> Job:
     return Job("stage_sweep.sp", params, (), label=decks.label("sweep"), windowed=False, table=table)
 
 
-def fit_stage(decks: StageDecks, values: np.ndarray) -> dict:
-    vdd = decks.context.corner.vdd
-    shape = (GATE_POINTS, DRAIN_POINTS)
-    gate, output, pull_up, pull_down, into_output = (values[k + 1].reshape(shape) for k in range(len(SWEEP_FIGURES)))
+def separation(name: str, pull_up, pull_down, into_output) -> float:
+    """Share of the on-current by which pull-up less pull-down misses the net's own current."""
     on_current = max(np.abs(pull_up).max(), np.abs(pull_down).max())
     mismatch = float(np.abs(into_output + pull_up - pull_down).max())
     if mismatch > SEPARATION_SHARE * on_current:
         raise DriverError(
-            f"{decks.context.cell} {decks.item.name}: pull-up less pull-down differs from the output current by "
-            f"{mismatch:.3g} A of {on_current:.3g} A, so a device outside the traced stage carries current"
+            f"{name}: pull-up less pull-down differs from the net's current by {mismatch:.3g} A of "
+            f"{on_current:.3g} A, so a device outside the traced stage carries current"
         )
+    return mismatch / on_current
+
+
+def fit_stage(decks: StageDecks, values: np.ndarray) -> dict:
+    vdd = decks.context.corner.vdd
+    shape = (GATE_POINTS, DRAIN_POINTS)
+    gate, output, pull_up, pull_down, into_output = (values[k + 1].reshape(shape) for k in range(len(SWEEP_FIGURES)))
+    share = separation(f"{decks.context.cell} {decks.item.name}", pull_up, pull_down, into_output)
     try:
         nmos = fit_device(gate, output, pull_down, vdd)
         # the PMOS sees its gate and drain from VDD, so both axes are turned to rise
         pmos = fit_device(*(np.flip(vdd - values) for values in (gate, output)), np.flip(pull_up), vdd)
     except FitError as error:
         raise DriverError(f"{decks.context.cell} {decks.item.name}: {error}") from error
-    return {"nmos": nmos, "pmos": pmos, "separation": mismatch / on_current}
+    return {"nmos": nmos, "pmos": pmos, "separation": share}
 
 
 def _gate_input_level(decks: StageDecks, transfer: dict, gate_level: float) -> float | None:

@@ -17,7 +17,7 @@ from ..characterise import logic
 from ..spice.runner import Job, Table, spelled
 from . import DriverError
 from . import stage as stages
-from .baseline import ADMITTANCE_BIASES, ADMITTANCE_FREQUENCY, CHARGE_RAMPS, CHARGE_STEPS, SEPARATION_SHARE, STAGE_SHUNT
+from .baseline import ADMITTANCE_BIASES, ADMITTANCE_FREQUENCY, CHARGE_RAMPS, CHARGE_STEPS, STAGE_SHUNT, separation
 
 # Sweep steps per VDD on both axes, about 10 mV at tt
 SWEEP_STEPS = 70
@@ -228,14 +228,8 @@ def stage_sweep(name: str, gate_levels: np.ndarray, output_levels: np.ndarray, v
     step = output_levels[1] - output_levels[0]
     if np.abs(gate - gate_levels[:, None]).max() > 1e-3 * step or np.abs(output - output_levels[None, :]).max() > 1e-3 * step:
         raise DriverError(f"{name}: the sweep's levels are not the grid that was asked for")
-    on_current = max(np.abs(pull_up).max(), np.abs(pull_down).max())
-    mismatch = float(np.abs(into_output + pull_up - pull_down).max())
-    if mismatch > SEPARATION_SHARE * on_current:
-        raise DriverError(
-            f"{name}: pull-up less pull-down differs from the net's current by {mismatch:.3g} A of "
-            f"{on_current:.3g} A, so a device outside the traced stage carries current"
-        )
-    return StageSweep(gate_levels, output_levels, pull_up, pull_down, mismatch / on_current)
+    share = separation(name, pull_up, pull_down, into_output)
+    return StageSweep(gate_levels, output_levels, pull_up, pull_down, share)
 
 
 def _removed_current(first: float, second: float) -> float:
