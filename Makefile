@@ -25,19 +25,23 @@ run: $(VENV)/installed
 		--leave-out $(LEAVE_OUT)
 	$(MAKE) drivers
 
-# chain models of every arc at every corner, and reports/drivers.md from them
+# chain models of every arc at every corner, the committed drivers/CORNER.json and
+# drivers/sample/CORNER.json, and reports/drivers.md and the driver rows of signoff/pending
 drivers: $(VENV)/installed
 	$(BIN)/ubiety-pi drivers --cells $(CELLS) --corners $(CORNERS) --out build/drivers \
-		--leave-out $(DRIVERS_LEAVE_OUT)
+		--models drivers --sample $(SAMPLE) --leave-out $(DRIVERS_LEAVE_OUT)
 	$(MAKE) report-drivers
+	$(BIN)/ubiety-pi pending-drivers drivers signoff/pending --corners $(CORNERS)
 
 # each stage prints its wall and core time
 test: $(VENV)/installed
 	@echo "=== stage pytest"; time $(BIN)/pytest -q
 	@echo "=== stage sample rebuild"; \
 		time $(BIN)/ubiety-pi characterise --cells $(SAMPLE) --corners $(CORNERS) --library build/lib/ubiety_sample
-	@echo "=== stage drivers"; time $(BIN)/ubiety-pi drivers --cells $(SAMPLE) --corners $(CORNERS) \
-		--out build/drivers-sample && $(BIN)/ubiety-pi report-drivers build/drivers-sample build/reports/drivers.md
+	@echo "=== stage drivers"; time $(BIN)/ubiety-pi drivers --cells $(SAMPLE) --corners $(CORNERS) --forms table \
+		--out build/drivers-sample --models build/drivers-sample/models \
+		&& $(BIN)/ubiety-pi compare-drivers build/drivers-sample/models drivers/sample --corners $(CORNERS) \
+		&& $(BIN)/ubiety-pi report-drivers build/drivers-sample build/reports/drivers.md
 	@echo "=== stage mapping"; time $(BIN)/ubiety-pi map --designs tests/cases/mapping/designs.list \
 		--liberty $(foreach corner,$(CORNERS),liberty/ubiety_$(corner).lib)
 	@echo "=== stage signoff"; time signoff run signoff/ubiety.toml

@@ -9,6 +9,9 @@ import sys
 from pathlib import Path
 
 from .kit import CORNERS, Kit, KitError
+
+# forms of the driver check, as drivers.model.CHECKED_FORMS, without loading it to parse arguments
+CHECKED_FORMS = ("first_landing", "table", "printed", "smooth", "table_symmetric")
 from .provenance import core_seconds
 
 
@@ -81,48 +84,51 @@ def _characterise(arguments) -> int:
 def _drivers(arguments) -> int:
     import time
 
+    from .drivers.committed import corner_file, write_corner
+    from .drivers.gate import WRITTEN, describe
     from .drivers.model import characterise_drivers
     from .provenance import commit
 
     kit = Kit()
     _check_leave_out(arguments, "fitted")
+    missing = sorted(set(arguments.sample) - set(arguments.cells))
+    if missing:
+        raise SystemExit(f"sample cells {missing} must be among --cells")
     out = Path(arguments.out)
     started, wall = core_seconds(), time.time()
-    record = {
-        "command": "ubiety-pi " + " ".join(shlex.quote(a) for a in sys.argv[1:]),
-        "commit": commit(),
-        "left_out": sorted(arguments.leave_out),
-        "cells": {},
-    }
+    command = "ubiety-pi " + " ".join(shlex.quote(a) for a in sys.argv[1:])
+    record = {"command": command, "commit": commit(), "forms": arguments.forms, "left_out": sorted(arguments.leave_out), "cells": {}}
     for corner in arguments.corners:
+        models = []
         for cell in arguments.cells:
             if f"{cell}/{corner}" in arguments.leave_out:
                 print(f"{cell} {corner}: left out by --leave-out, not fitted")
                 continue
             cell_started = core_seconds()
-            model = characterise_drivers(cell, corner, Path(arguments.build), arguments.jobs, kit)
+            model = characterise_drivers(cell, corner, Path(arguments.build), arguments.jobs, kit, forms=tuple(arguments.forms))
             folder = out / corner
             folder.mkdir(parents=True, exist_ok=True)
             (folder / f"{cell}.json").write_text(json.dumps(model, indent=1))
             record["cells"][f"{cell}/{corner}"] = {"core_seconds": core_seconds() - cell_started, "wall_seconds": model["seconds"]}
-            worst = max((point for arc in model["arcs"] for point in arc["lumped"]["table"]), key=_lumped_share)
-            print(
-                f"{cell} {corner}: {len(model['arcs'])} arcs modelled, {len(model['rejected'])} rejected, worst lumped-load "
-                f"share of the table currents {_lumped_share(worst):.2f} ({worst['input_edge']} input, slew {worst['slew']:g}, "
-                f"load {worst['load']:g})"
-            )
-            for rejected in model["rejected"]:
-                print(f"{cell} {corner}: {rejected['arc']} rejected, {rejected['reason']}")
+            models.append(model)
+            written = [arc for arc in model["arcs"] if arc["status"] == WRITTEN]
+            print(f"{cell} {corner}: {len(written)} of {len(model['arcs'])} arcs written")
+            for arc in model["arcs"]:
+                name = f"{arc['related']}->{arc['output']} {arc['side_label']}"
+                gate = f", gate {arc['gate']['worst']['share']:.2f}" if arc["status"] == WRITTEN else ""
+                print(f"    {name}: {arc['status']}, worst {arc['worst']['share']:.2f} ({describe(arc['worst'])}){gate}")
+        if arguments.models:
+            content = corner_file(corner, models, command, record["commit"])
+            write_corner(Path(arguments.models) / f"{corner}.json", content)
+            if arguments.sample:
+                sample = {**content, "cells": {cell: entry for cell, entry in content["cells"].items() if cell in arguments.sample}}
+                write_corner(Path(arguments.models) / "sample" / f"{corner}.json", sample)
     record["wall_seconds"] = time.time() - wall
     record["core_seconds"] = core_seconds() - started
     out.mkdir(parents=True, exist_ok=True)
     (out / "run.json").write_text(json.dumps(record, indent=1))
     print(f"driver fitting: {record['wall_seconds']:.0f} s wall, {record['core_seconds']:.0f} s core-time")
     return 0
-
-
-def _lumped_share(point: dict) -> float:
-    return max(point["delay_share"], point["transition_share"])
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -149,7 +155,22 @@ def main(argv: list[str] | None = None) -> int:
     drivers.add_argument("--out", default="build/drivers")
     drivers.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
     drivers.add_argument("--leave-out", nargs="*", default=[], metavar="CELL/CORNER", help="not fitted at that corner")
+    drivers.add_argument("--forms", nargs="+", default=list(CHECKED_FORMS), choices=CHECKED_FORMS, help="forms run into the lumped loads")
+    drivers.add_argument("--models", help="folder of the corner files CORNER.json, and of sample/CORNER.json with --sample")
+    drivers.add_argument("--sample", nargs="*", default=[], help="cells of the sample's corner files")
     drivers.set_defaults(handler=_drivers)
+
+    compare = commands.add_parser("compare-drivers", help="compare rebuilt corner files of driver models with the committed ones")
+    compare.add_argument("built")
+    compare.add_argument("committed")
+    compare.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
+    compare.set_defaults(handler=_compare_drivers)
+
+    rows = commands.add_parser("pending-drivers", help="rewrite the driver rows of signoff/pending from drivers/CORNER.json")
+    rows.add_argument("models")
+    rows.add_argument("pending")
+    rows.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
+    rows.set_defaults(handler=_pending_drivers)
 
     pending = commands.add_parser("pending", help="print signoff/pending and refuse any accuracy figure on it")
     pending.add_argument("arguments", nargs=argparse.REMAINDER)
@@ -191,10 +212,11 @@ def _refusals() -> tuple[type[Exception], ...]:
     # map command do not load the ngspice runner and jinja2 just to start.
     from .characterise.logic import LogicError
     from .drivers import DriverError
+    from .drivers.library import ModelError
     from .drivers.stage import StageError
     from .spice.runner import SimulationError
 
-    return KitError, LogicError, SimulationError, DriverError, StageError
+    return KitError, LogicError, SimulationError, DriverError, StageError, ModelError
 
 
 def _pending(arguments: list[str]) -> int:
@@ -225,6 +247,18 @@ def _report_lines(arguments) -> int:
     from .correlate import lines_report
 
     return lines_report.main(Path(arguments.records), Path(arguments.output), Path(arguments.cases))
+
+
+def _compare_drivers(arguments) -> int:
+    from .drivers.committed import main as compare
+
+    return compare(Path(arguments.built), Path(arguments.committed), arguments.corners)
+
+
+def _pending_drivers(arguments) -> int:
+    from .drivers.committed import write_pending
+
+    return write_pending(Path(arguments.models), Path(arguments.pending), arguments.corners)
 
 
 def _report_drivers(arguments) -> int:

@@ -64,6 +64,8 @@ class Context:
     ports: list[str]
     inputs: list[str]
     outputs: list[str]
+    # a header of models, temperature and parameters in place of our own, as signoff gives its benches
+    header: str | None = None
 
     @property
     def time(self) -> float:
@@ -81,6 +83,7 @@ class Context:
             "vdd": self.corner.vdd,
             "cell": self.cell,
             "ports": self.ports,
+            "header": self.header,
         }
 
     def level(self, bit: int) -> float:

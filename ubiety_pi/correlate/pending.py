@@ -16,7 +16,7 @@ from dataclasses import dataclass
 from fnmatch import fnmatchcase
 from pathlib import Path
 
-PROJECT_PREFIXES = ("plan:",)
+PROJECT_PREFIXES = ("plan:", "drivers:")
 CHECKS = ("lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals", "faults")
 WILDCARDS = "*?["
 KIT_MEDIAN = "kit_median_error"

@@ -1,4 +1,4 @@
-"""Reading the driver models back from build/drivers/CORNER/CELL.json, as chains of stages."""
+"""Reading the committed driver models, drivers/CORNER.json, back as chains of stages."""
 
 from __future__ import annotations
 
@@ -9,6 +9,7 @@ import numpy as np
 
 from .alpha_power import AlphaPower, LawError, StageLaw
 from .chain import Chain, ChainError, Stage
+from .gate import LEFT_OUT, arc_name, describe
 from .table import CurrentTable, TableError
 
 # The current forms of a chain. The last takes each tie between two nets as measured with the
@@ -21,17 +22,35 @@ class ModelError(Exception):
     pass
 
 
-def read_cell(folder: Path, corner: str, cell: str) -> dict:
-    corner_folder = Path(folder) / corner
-    if not corner_folder.is_dir():
-        raise ModelError(f"no driver models for corner {corner}: {corner_folder} is missing")
-    path = corner_folder / f"{cell}.json"
+class LeftOutError(ModelError):
+    """An arc that the model file lists as left out; a case that needs it is left out with it."""
+
+    def __init__(self, message: str, arc: dict):
+        super().__init__(message)
+        self.arc = arc
+
+
+def read_corner(path: Path, corner: str) -> dict:
+    """A committed corner file, drivers/CORNER.json, with its cells by name."""
+    path = Path(path)
     if not path.is_file():
-        raise ModelError(f"no driver model of {cell} at {corner}: {path} is missing")
+        raise ModelError(f"no driver models for corner {corner}: {path} is missing")
     try:
         found = json.loads(path.read_text())
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
         raise ModelError(f"{path} cannot be read ({error})") from error
+    if not isinstance(found, dict) or found.get("corner") != corner or not isinstance(found.get("cells"), dict):
+        raise ModelError(f"{path} does not hold the driver models of corner {corner}")
+    return found
+
+
+def read_cell(folder: Path, corner: str, cell: str) -> dict:
+    """One cell's models from folder/CORNER.json, with the corner's vdd beside them."""
+    path = Path(folder) / f"{corner}.json"
+    cells = read_corner(path, corner)["cells"]
+    if cell not in cells:
+        raise ModelError(f"no driver model of {cell} at {corner}: {path} does not list the cell")
+    found = cells[cell]
     if (
         not isinstance(found, dict)
         or found.get("cell") != cell
@@ -43,12 +62,32 @@ def read_cell(folder: Path, corner: str, cell: str) -> dict:
     return found
 
 
-def find_arc(found: dict, related: str, output: str, side: dict[str, int]) -> dict:
+def listed_arc(found: dict, related: str, output: str, side: dict[str, int]) -> dict:
+    """The model file's entry of an arc, written or left out; an arc it does not list raises."""
     for arc in found["arcs"]:
         if arc["related"] == related and arc["output"] == output and arc["side"] == side:
             return arc
     shown = " ".join(f"{pin}={level}" for pin, level in side.items()) or "no side inputs"
-    raise ModelError(f"{found['cell']} at {found['corner']} has no modelled arc {related}->{output} with {shown}")
+    raise ModelError(
+        f"{found['cell']} at {found['corner']} does not list the arc {related}->{output} with {shown}, "
+        "so its trace or its fit failed"
+    )
+
+
+def find_arc(found: dict, related: str, output: str, side: dict[str, int]) -> dict:
+    """A written arc; a left-out arc raises with its listed miss."""
+    arc = listed_arc(found, related, output, side)
+    _refuse_left_out(found, arc)
+    return arc
+
+
+def _refuse_left_out(found: dict, arc: dict) -> None:
+    if arc.get("status") == LEFT_OUT:
+        raise LeftOutError(
+            f"{found.get('cell')} at {found.get('corner')}: the arc {arc_name(arc)} is left out, "
+            f"its model misses by {arc['worst']['share']:.2f} of the bound ({describe(arc['worst'])})",
+            arc,
+        )
 
 
 def stage_current(record: dict, form: str, vdd: float):
@@ -75,6 +114,7 @@ def chain(found: dict, arc: dict, input_edge: str, form: str = "table") -> Chain
     """One arc's chain for one input edge, its stage currents in one form."""
     if form not in FORMS or input_edge not in EDGES:
         raise ModelError(f"no chain of form {form!r} for input edge {input_edge!r}; forms are {', '.join(FORMS)}")
+    _refuse_left_out(found, arc)
     name = f"{found.get('cell')} at {found.get('corner')}: arc {arc.get('related')}->{arc.get('output')}"
     try:
         vdd = float(found["vdd"])

@@ -31,9 +31,13 @@ from .baseline import STAGE_SHUNT
 from .chain import delay_and_slew as chain_delay_and_slew
 from .decks import ChainArc, StageSweep
 from .fit import FitError, fit_device, held_lines
+from .gate import WRITTEN, WRITTEN_FORM, choose, gate_grid, worst_point
 from .lumped import LumpedError
 from .lumped import delay_and_slew as lumped_delay_and_slew
 from .table import TableError, coarsest
+
+# Forms run into the lumped loads: the first landing's output-stage model and each chain form
+CHECKED_FORMS = ("first_landing", *library.FORMS)
 
 # A swept level counts as on a rail within this, since ngspice's sweep lands a rounding error off it
 RAIL_SLACK = 1e-6
@@ -374,14 +378,33 @@ def chain_records(context, netlist, chains: list[ChainArc]) -> tuple[list[dict],
     return tables, records
 
 
-def characterise_drivers(cell: str, corner_name: str, root: Path, workers: int | None = None, kit: Kit | None = None) -> dict:
+def gate_points(context, found: dict, arcs: list[dict]) -> dict:
+    """The written form of each arc into the gate's eight loads, against the transistor-level cell.
+
+    found holds the cell's tables and vdd as a model file does; the references run on the
+    context's own header and netlist. The result maps each arc's position in arcs to its points.
+    """
+    slews, loads = gate_grid(*context.kit.grid(context.cell, context.corner.name))
+    logic_arcs = [logic.Arc(arc["output"], arc["related"], tuple(arc["side"].items()), arc["sense"]) for arc in arcs]
+    store = TransitionStore(context, logic_arcs)
+    store.fill(slews, loads, "gate references")
+    checks = {index: (logic_arcs[index], chain_runs(context, arc, found["tables"], WRITTEN_FORM)) for index, arc in enumerate(arcs)}
+    return lumped_checks(store, checks, slews, loads)
+
+
+def characterise_drivers(
+    cell: str, corner_name: str, root: Path, workers: int | None = None, kit: Kit | None = None, forms=CHECKED_FORMS
+) -> dict:
+    """Every arc's chain of one cell at one corner, checked in each of forms and gated if written."""
+    unknown = sorted(set(forms) - set(CHECKED_FORMS))
+    if unknown or WRITTEN_FORM not in forms:
+        raise DriverError(f"forms {list(forms)}: the check runs {', '.join(CHECKED_FORMS)} and needs {WRITTEN_FORM}")
     started = time.time()
     context = open_cell(cell, corner_name, root, workers, kit)
     netlist = stages.read_netlist(context.netlist, cell)
     chains = chain_arcs(context, netlist)
 
-    first, rejected = _first_landing(context, netlist, chains)
-    chains = [chain for chain in chains if chain in first]
+    first, rejected = _first_landing(context, netlist, chains) if "first_landing" in forms else ({}, [])
     tables, records = chain_records(context, netlist, chains)
 
     # transistor-level references
@@ -392,23 +415,34 @@ def characterise_drivers(cell: str, corner_name: str, root: Path, workers: int |
 
     checks = {}
     for chain in chains:
-        model = first[chain]
-        records[chain]["first_landing"] = model["record"]
-        checks[(chain, "first_landing")] = (chain.arc, first_landing_runs(context, model["item"], model["driver"], model["gate_ramp"]))
+        if chain in first:
+            model = first[chain]
+            records[chain]["first_landing"] = model["record"]
+            checks[(chain, "first_landing")] = (chain.arc, first_landing_runs(context, model["item"], model["driver"], model["gate_ramp"]))
         for form in library.FORMS:
-            checks[(chain, form)] = (chain.arc, chain_runs(context, records[chain], tables, form))
+            if form in forms:
+                checks[(chain, form)] = (chain.arc, chain_runs(context, records[chain], tables, form))
     lumped = lumped_checks(store, checks, slews, loads)
 
     arcs = []
     for chain in chains:
-        records[chain]["lumped"] = {form: lumped[(chain, form)] for form in ("first_landing", *library.FORMS)}
+        records[chain]["lumped"] = {form: lumped[(chain, form)] for form in forms if (chain, form) in lumped}
+        records[chain].update(choose(lumped[(chain, WRITTEN_FORM)]))
         arcs.append(records[chain])
+
+    # the gate on the written arcs
+    found = {"cell": cell, "corner": corner_name, "vdd": context.corner.vdd, "tables": tables}
+    written = [arc for arc in arcs if arc["status"] == WRITTEN]
+    if written:
+        for index, points in gate_points(context, found, written).items():
+            written[index]["gate"] = {"points": points, "worst": worst_point(points)}
     return {
         "cell": cell,
         "corner": corner_name,
         "vdd": context.corner.vdd,
         "temperature": context.corner.temperature,
         "units": {"time": context.conventions.time_unit, "capacitance": context.conventions.capacitance_unit},
+        "forms": list(forms),
         "tables": tables,
         "arcs": arcs,
         "rejected": rejected,

@@ -1,5 +1,9 @@
+{% if header is defined and header %}
+{{ header }}
+{% else %}
 .include "{{ models }}"
 .temp {{ temperature }}
+{% endif %}
 * abstol 10 pA in place of 1 pA: at the default, BUFx4_ASAP7_75t_L stalls in Newton iterations on
 * its operating point with A low (30 s) and on slow-input transients (over 100 s against 0.3 s).
 * Delays agree to five digits, and the currents measured are nA and more.
