@@ -35,7 +35,7 @@ drivers: $(VENV)/installed
 
 # each stage prints its wall and core time
 test: $(VENV)/installed
-	@echo "=== stage pytest"; time $(BIN)/pytest -q
+	@echo "=== stage pytest"; time $(BIN)/pytest -q -n auto --dist loadfile
 	@echo "=== stage sample rebuild"; \
 		time $(BIN)/ubiety-pi characterise --cells $(SAMPLE) --corners $(CORNERS) --library build/lib/ubiety_sample
 	@echo "=== stage drivers"; time $(BIN)/ubiety-pi drivers --cells $(SAMPLE) --corners $(CORNERS) --forms table \

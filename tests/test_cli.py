@@ -120,3 +120,24 @@ def test_drivers_refuse_a_leave_out_that_names_nothing_fitted(tmp_path):
 
     assert done.returncode != 0
     assert f"{CELL}/ss" in done.stderr
+
+
+def test_drivers_refuse_forms_without_the_written_one(tmp_path):
+    done = run_command(drivers_arguments(tmp_path, CELL, "--forms", "printed"), tmp_path)
+
+    assert done.returncode == 1
+    assert "needs table" in done.stderr and "Traceback" not in done.stderr
+
+
+def test_drivers_refuse_a_sample_cell_not_fitted(tmp_path):
+    done = run_command(drivers_arguments(tmp_path, CELL, "--sample", UNKNOWN_CELL), tmp_path)
+
+    assert done.returncode != 0
+    assert UNKNOWN_CELL in done.stderr
+
+
+def test_command_line_forms_are_the_checked_forms():
+    from ubiety_pi.cli import CHECKED_FORMS
+    from ubiety_pi.drivers.model import CHECKED_FORMS as MODEL_FORMS
+
+    assert CHECKED_FORMS == MODEL_FORMS

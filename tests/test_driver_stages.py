@@ -177,8 +177,13 @@ def test_symmetric_ties_take_the_later_net_ramped_both_ways():
     assert tried.tolist() == [[1.97, -0.62], [-0.62, 0.72]] and tried_coupling.tolist() == [0.15, 0.0]
 
 
+WORST = {
+    "share": 1.37, "figure": "transition", "input_edge": "fall", "output_edge": "rise", "slew": 320.0, "load": 0.72,
+    "model": 40.1, "reference": 37.2, "within": 15, "points": 18,
+}
+
+
 def write_model(folder, corner="tt", cell=INVERTER):
-    (folder / corner).mkdir(parents=True)
     gate, output = np.linspace(0.0, 0.7, 5), np.linspace(-0.3, 1.0, 6)
     current = 1e-4 * (0.35 - gate[:, None]) - 1e-4 * (output[None, :] - 0.35)
     law = {"saturation_gain": 1e-3, "linear_gain": 3e-3, "threshold": 0.2, "alpha": 1.2, "sigma": 0.5}
@@ -192,11 +197,15 @@ def write_model(folder, corner="tt", cell=INVERTER):
         "related": "A",
         "output": "Y",
         "side": {},
+        "status": "written",
+        "worst": {**WORST, "share": 0.4},
         "chain": [{"net": "Y", "gate": "A", "held": [], "tables": {"rise": 0, "fall": 0}}],
         "capacitance": {"matrix": [[0.4e-15, -1.2e-15], [-1.1e-15, 1.4e-15]]},
     }
-    record = {"cell": cell, "corner": corner, "vdd": 0.7, "tables": [table], "arcs": [arc]}
-    (folder / corner / f"{cell}.json").write_text(json.dumps(record))
+    left_out = {"related": "B", "output": "Y", "side": {"A": 1}, "status": "left out", "worst": WORST}
+    record = {"cell": cell, "corner": corner, "vdd": 0.7, "temperature": 25, "tables": [table], "arcs": [arc, left_out]}
+    content = {"corner": corner, "cells": {cell: record}}
+    (folder / f"{corner}.json").write_text(json.dumps(content))
 
 
 def test_chain_is_read_back(tmp_path):
@@ -211,6 +220,27 @@ def test_chain_is_read_back(tmp_path):
     assert library.chain(found, arc, "rise", "printed").stages[0].model.current(0.0, 0.7) == pytest.approx(0.0)
 
 
+def test_left_out_arc_raises_with_its_miss(tmp_path):
+    write_model(tmp_path)
+    found = library.read_cell(tmp_path, "tt", INVERTER)
+
+    with pytest.raises(library.LeftOutError, match=r"B->Y/A=1 is left out, its model misses by 1\.37 .*slew 40\.10 ps against 37\.20") as raised:
+        library.find_arc(found, "B", "Y", {"A": 1})
+    assert raised.value.arc["worst"]["share"] == 1.37
+    listed = library.listed_arc(found, "B", "Y", {"A": 1})
+    with pytest.raises(library.LeftOutError):
+        library.chain(found, listed, "rise")
+
+
+def test_unlisted_arc_raises(tmp_path):
+    write_model(tmp_path)
+    found = library.read_cell(tmp_path, "tt", INVERTER)
+
+    with pytest.raises(library.ModelError, match="does not list the arc B->Y with A=0, so its trace or its fit failed") as raised:
+        library.find_arc(found, "B", "Y", {"A": 0})
+    assert not isinstance(raised.value, library.LeftOutError)
+
+
 @pytest.mark.parametrize(
     "corner, cell, message",
     [("ss", INVERTER, "corner ss"), ("tt", BUFFER, f"{BUFFER} at tt"), ("tt", "nokit_cell", "nokit_cell")],
@@ -223,12 +253,11 @@ def test_missing_corner_or_cell_model_fails(tmp_path, corner, cell, message):
 
 def test_garbled_or_incomplete_model_fails(tmp_path):
     write_model(tmp_path)
-    path = tmp_path / "tt" / f"{INVERTER}.json"
-    found = json.loads(path.read_text())
+    path = tmp_path / "tt.json"
+    content = json.loads(path.read_text())
+    found = content["cells"][INVERTER]
     arc = found["arcs"][0]
 
-    with pytest.raises(library.ModelError, match="no modelled arc"):
-        library.find_arc(found, "A", "Y", {"B": 1})
     with pytest.raises(library.ModelError, match="no chain of form 'nokit'"):
         library.chain(found, arc, "rise", "nokit")
     with pytest.raises(library.ModelError, match="incomplete .*KeyError.*smooth"):
@@ -242,8 +271,11 @@ def test_garbled_or_incomplete_model_fails(tmp_path):
     path.write_text("{ not json")
     with pytest.raises(library.ModelError, match="cannot be read"):
         library.read_cell(tmp_path, "tt", INVERTER)
-    path.write_text(json.dumps({"cell": INVERTER, "corner": "tt", "arcs": []}))
-    with pytest.raises(library.ModelError, match="does not hold"):
+    path.write_text(json.dumps({"corner": "tt", "cells": {INVERTER: {"cell": INVERTER, "corner": "tt", "arcs": []}}}))
+    with pytest.raises(library.ModelError, match="does not hold the driver models of"):
+        library.read_cell(tmp_path, "tt", INVERTER)
+    path.write_text(json.dumps({"corner": "ss", "cells": {}}))
+    with pytest.raises(library.ModelError, match="does not hold the driver models of corner tt"):
         library.read_cell(tmp_path, "tt", INVERTER)
 
 

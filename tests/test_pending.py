@@ -61,3 +61,10 @@ def test_committed_list_passes(capsys, monkeypatch):
 def test_refusal_exits_one(capsys):
     assert main([str(CASES / "spec_row.pending"), str(CONFIGURATION)]) == 1
     assert "spec row" in capsys.readouterr().err
+
+
+def test_driver_key_needs_a_part(tmp_path):
+    listed = tmp_path / "pending"
+    listed.write_text("drivers:   Left out with no arc named\n")
+    (problem,) = check(listed, CONFIGURATION)
+    assert "names no part after its prefix" in problem

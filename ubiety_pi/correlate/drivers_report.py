@@ -1,6 +1,7 @@
 """reports/drivers.md from the run.json and CORNER/CELL.json records that `ubiety-pi drivers` writes.
 
 A cell in run.json without its record, or a record lacking a field that the report prints, stops the report.
+A form that the run left out prints as not run.
 """
 
 from __future__ import annotations
@@ -11,6 +12,7 @@ from pathlib import Path
 
 from ..characterise.logic import side_label
 from ..characterise.tables import BOUND_PERCENT, BOUND_PS
+from ..drivers.gate import FIGURES, LEFT_OUT, WRITTEN, WRITTEN_FORM, describe
 from ..drivers.table import LIMIT_SHARE
 from ..provenance import described
 from .lines_report import fixed
@@ -25,7 +27,14 @@ LAWS = ("printed", "smooth")
 MODELS = ("first_landing", "printed", "smooth", "table", "table_symmetric")
 SUMMARY_MODELS = ("first_landing", "printed", "smooth", "table")
 TIE_MODELS = ("table", "table_symmetric")
-WRITTEN_MODEL = "table"
+MODEL_NAMES = {
+    "first_landing": "first landing",
+    "printed": "printed law",
+    "smooth": "smooth law",
+    "table": "table",
+    "table_symmetric": "symmetric ties",
+}
+NOT_RUN = "not run"
 
 ERRORS = {region: {"worst_pct": OPTIONAL_NUMBER} for region in REGIONS}
 TABLE = {
@@ -35,23 +44,39 @@ TABLE = {
 }
 STAGE = {"net": str, "gate": str, "held": AnyLength(str)}
 POINT = {"input_edge": str, "slew": float, "load": float, "delay_share": float, "transition_share": float}
+WORST = {
+    "share": float,
+    "figure": str,
+    "input_edge": str,
+    "output_edge": str,
+    "slew": float,
+    "load": float,
+    "model": float,
+    "reference": float,
+    "within": int,
+    "points": int,
+}
+GATE = {"points": [POINT], "worst": WORST}
 ARC = {
     "related": str,
     "output": str,
     "side_label": str,
     "chain": [STAGE],
     "capacitance": {"nets": [str], "matrix": [[float]], "ac": [[OPTIONAL_NUMBER]]},
-    "lumped": {model: [POINT] for model in MODELS},
+    "lumped": {},
+    "status": str,
+    "worst": WORST,
 }
 CELL = {
     "cell": str,
     "corner": str,
     "units": {"time": str, "capacitance": str},
+    "forms": [str],
     "tables": AnyLength(TABLE),
     "arcs": AnyLength(ARC),
     "rejected": AnyLength({"arc": str, "reason": str}),
 }
-RUN = {"command": str, "commit": str, "left_out": AnyLength(str), "cells": {}, "wall_seconds": float, "core_seconds": float}
+RUN = {"command": str, "commit": str, "forms": [str], "left_out": AnyLength(str), "cells": {}, "wall_seconds": float, "core_seconds": float}
 
 
 class ReportError(Exception):
@@ -85,6 +110,15 @@ def load(records: Path) -> tuple[dict, list[dict]]:
 def arc_name(arc: dict) -> str:
     name = f"{arc['related']}->{arc['output']}"
     return name if arc["side_label"] == NO_SIDE_INPUTS else f"{name} {arc['side_label']}"
+
+
+def rejected_name(arc: dict) -> str:
+    """The arc as the first landing's rejections name it."""
+    return f"{arc['related']}->{arc['output']} {arc['side_label']}"
+
+
+def point_text(arc: dict, point: dict) -> str:
+    return f"{arc_name(arc)}, {point['input_edge']} input, {point['slew']:g} ps, {point['load']:g} fF"
 
 
 def worst(values, digits: int) -> str:
@@ -134,19 +168,33 @@ def row(cells: list[str]) -> str:
 
 
 def summary_row(record: dict) -> str:
-    arcs = record["arcs"]
-    cells = [record["cell"], record["corner"], str(len(arcs)), str(len(record["rejected"]))]
+    arcs, forms = record["arcs"], record["forms"]
+    written = [arc for arc in arcs if arc["status"] == WRITTEN]
+    cells = [record["cell"], record["corner"], str(len(arcs)), str(len(record["rejected"])), f"{len(written)}/{len(arcs)}"]
     for model in SUMMARY_MODELS:
-        points = [point for arc in arcs for point in arc["lumped"][model]]
+        if model not in forms:
+            cells += [NOT_RUN, NOT_RUN]
+            continue
+        points = [point for arc in arcs for point in arc["lumped"].get(model, [])]
         cells += [worst((share(point) for point in points), 2), within(points)]
 
-    # the point that sets the written model's worst
-    ranked = [(share(point), arc, point) for arc in arcs for point in arc["lumped"][WRITTEN_MODEL]]
+    # the point that sets the written form's worst
+    ranked = [(share(point), arc, point) for arc in arcs for point in arc["lumped"][WRITTEN_FORM]]
     set_by = ""
     if ranked:
         _, arc, point = max(ranked, key=lambda entry: entry[0])
-        set_by = f"{arc_name(arc)}, {point['input_edge']} input, {point['slew']:g} ps, {point['load']:g} fF"
-    return row([*cells, set_by])
+        set_by = point_text(arc, point)
+
+    # the gate over the written arcs, the first of equal shares
+    gate, gate_set_by = "none", ""
+    if written:
+        arc = max(written, key=lambda arc: arc["gate"]["worst"]["share"])
+        gate, gate_set_by = fixed(arc["gate"]["worst"]["share"], 2), point_text(arc, arc["gate"]["worst"])
+    return row([*cells, set_by, gate, gate_set_by])
+
+
+def left_out_row(record: dict, arc: dict) -> str:
+    return row([record["cell"], record["corner"], arc_name(arc), fixed(arc["worst"]["share"], 2), describe(arc["worst"])])
 
 
 def stage_row(record: dict) -> str:
@@ -166,21 +214,71 @@ def stage_row(record: dict) -> str:
     return row(cells)
 
 
-def arc_row(cell: str, arc: dict) -> str:
-    shares = [worst((share(point) for point in arc["lumped"][model]), 2) for model in MODELS]
-    return row([cell, arc_name(arc), chain_text(arc), *shares, fixed(ac_difference(arc), 2)])
+def model_worst(record: dict, arc: dict, model: str) -> str:
+    if model not in record["forms"]:
+        return NOT_RUN
+    if model not in arc["lumped"]:
+        return "rejected"
+    return worst((share(point) for point in arc["lumped"][model]), 2)
+
+
+def arc_row(record: dict, arc: dict) -> str:
+    shares = [model_worst(record, arc, model) for model in MODELS]
+    gate = fixed(arc["gate"]["worst"]["share"], 2) if arc["status"] == WRITTEN else LEFT_OUT
+    return row([record["cell"], arc_name(arc), chain_text(arc), *shares, arc["status"], gate, fixed(ac_difference(arc), 2)])
 
 
 def tie_row(record: dict) -> str:
     cells = [record["cell"], record["corner"]]
     for model in TIE_MODELS:
+        if model not in record["forms"]:
+            cells += [NOT_RUN, NOT_RUN]
+            continue
         points = [point for arc in record["arcs"] for point in arc["lumped"][model]]
         cells += [worst((share(point) for point in points), 2), within(points)]
     return row(cells)
 
 
-def _check(record: dict, name: str) -> None:
+def _check_forms(forms: list[str], name: str) -> None:
+    if len(set(forms)) != len(forms) or not set(forms) <= set(MODELS) or WRITTEN_FORM not in forms:
+        raise ReportError(f"{name}: forms {forms} are not distinct forms of {', '.join(MODELS)} that include {WRITTEN_FORM}")
+
+
+def _check_arc(record: dict, arc: dict, where: str, name: str) -> None:
+    """The forms run, the status and the gate of one arc."""
+    # An arc that the first landing rejects still runs in the chain forms, so it alone may lack
+    # first-landing points while forms names the first landing.
+    rejected = {entry["arc"] for entry in record["rejected"]}
+    for form in record["forms"]:
+        if form in arc["lumped"]:
+            walk(arc["lumped"][form], [POINT], name, ReportError, f"{where}.lumped.{form}")
+        elif form != "first_landing" or rejected_name(arc) not in rejected:
+            raise ReportError(f"{name}: {where}.lumped.{form} is missing, and forms names it")
+
+    status, share = arc["status"], arc["worst"]["share"]
+    if status not in (WRITTEN, LEFT_OUT):
+        raise ReportError(f"{name}: {where}.status = {status!r} is neither {WRITTEN} nor {LEFT_OUT}")
+    if (status == WRITTEN) != (share <= 1.0):
+        raise ReportError(f"{name}: {where} is {status} with a worst share of {share:g}")
+    if status == WRITTEN and "gate" not in arc:
+        raise ReportError(f"{name}: {where} is written and has no gate")
+    if status == LEFT_OUT and "gate" in arc:
+        raise ReportError(f"{name}: {where} is left out and has a gate")
+    worsts = {"worst": arc["worst"]}
+    if "gate" in arc:
+        walk(arc["gate"], GATE, name, ReportError, f"{where}.gate")
+        worsts["gate.worst"] = arc["gate"]["worst"]
+    for field, found in worsts.items():
+        if found["figure"] not in FIGURES:
+            raise ReportError(f"{name}: {where}.{field}.figure = {found['figure']!r} is not {' or '.join(FIGURES)}")
+
+
+def _check(record: dict, name: str, forms: list[str]) -> None:
     """Shapes that walk cannot see, such as grid sizes, square matrices and the diagonal the AC share divides by."""
+    if record["forms"] != forms:
+        raise ReportError(f"{name}: forms {record['forms']} are not the forms {forms} of run.json")
+    if record["rejected"] and "first_landing" not in forms:
+        raise ReportError(f"{name}: arcs are rejected, and the first landing was not run")
     if record["units"] != UNITS:
         raise ReportError(f"{name}: units are {record['units']}, and the report prints ps and fF")
     if not record["arcs"] and not record["rejected"]:
@@ -191,6 +289,7 @@ def _check(record: dict, name: str) -> None:
         if len(table["coarse"]) != 2:
             raise ReportError(f"{name}: tables[{index}].coarse = {table['coarse']} is not a gate and an output line count")
     for index, arc in enumerate(record["arcs"]):
+        _check_arc(record, arc, f"arcs[{index}]", name)
         capacitance = arc["capacitance"]
         size = len(capacitance["nets"])
         for field in ("matrix", "ac"):
@@ -211,7 +310,7 @@ def _ordered(run: dict, cells: list[dict]) -> list[dict]:
         walk(record, CELL, name, ReportError)
         if name not in keys or name in found:
             raise ReportError(f"{name} is not among the cells of run.json, or comes twice")
-        _check(record, name)
+        _check(record, name, run["forms"])
         found[name] = record
     missing = [key for key in keys if key not in found]
     if missing:
@@ -224,8 +323,19 @@ def _ordered(run: dict, cells: list[dict]) -> list[dict]:
     return [found[name] for name in sorted(found, key=rank)]
 
 
+def forms_text(forms: list[str]) -> str:
+    """A sentence naming the forms the run left out, if any."""
+    names = [MODEL_NAMES[model] for model in MODELS if model not in forms]
+    if not names:
+        return ""
+    if len(names) == 1:
+        return f" The {names[0]} form was not run, and its columns read {NOT_RUN}."
+    return f" The {', '.join(names[:-1])} and {names[-1]} forms were not run, and their columns read {NOT_RUN}."
+
+
 def render(run: dict, cells: list[dict]) -> str:
     walk(run, RUN, "run.json", ReportError)
+    _check_forms(run["forms"], "run.json")
     if not run["cells"]:
         raise ReportError("run.json names no cell")
     cells = _ordered(run, cells)
@@ -240,9 +350,16 @@ def render(run: dict, cells: list[dict]) -> str:
         "form is the model we write. The modified alpha-power law of the MRTD paper (Section 3.2) is fitted beside "
         "it to the same sweeps, once as printed and once with a smooth turn-on. The nets of the chain are tied by "
         "a capacitance matrix from transient charge runs, checked against an AC admittance run. Each model is run "
-        "into a lumped capacitor beside the transistor-level cell, and its share of the bound, "
+        "into a lumped capacitor beside the transistor-level cell at the first, middle and last slew and load of the "
+        "kit grid, on both input edges, and its share of the bound, "
         f"{BOUND_PERCENT:g} % or {BOUND_PS:g} ps, whichever is larger, is reported here. A point is within the "
         "bound when its delay and slew shares are both at most 1.",
+        "",
+        "An arc is written when every one of its points in the table form is within the bound, and left out "
+        "otherwise. Those points chose the arc, so each written arc is also run at eight points that neither the "
+        "fit nor the choice saw. Their slews are the geometric means of the grid's first and middle and of its "
+        "middle and last slew, their loads are the same means of its loads, both input edges are run, and the "
+        "arc's gate share is the worst of the eight.",
         "",
         "| model | stages | current | ties |",
         "|---|---|---|---|",
@@ -254,17 +371,38 @@ def render(run: dict, cells: list[dict]) -> str:
         "| symmetric ties | chain | table | each tie as measured with the later net ramped |",
         "",
         f"Modelled by `{run['command']}` at commit {described(run['commit'])} in {run['wall_seconds'] / 60:.1f} "
-        f"minutes of wall time and {run['core_seconds'] / 60:.1f} core minutes, and written by `ubiety-pi report-drivers`.",
+        f"minutes of wall time and {run['core_seconds'] / 60:.1f} core minutes, and written by `ubiety-pi report-drivers`."
+        + forms_text(run["forms"]),
         "",
         "## Summary",
         "",
         "Each worst share is taken over every modelled arc of the cell and every point of its lumped-load check, "
-        "and the count beside it gives the points within the bound.",
+        "and the count beside it gives the points within the bound. An arc that the first landing rejects is still "
+        "modelled in the chain forms. The gate share is the worst over the written arcs.",
         "",
-        "| cell | corner | arcs modelled | rejected | first landing | within | printed law | within | smooth law "
-        "| within | table | within | table worst set by |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| cell | corner | arcs modelled | rejected | written | first landing | within | printed law | within "
+        "| smooth law | within | table | within | table worst set by | gate | gate worst set by |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
         *(summary_row(record) for record in cells),
+        "",
+        "## Written and left-out arcs",
+        "",
+    ]
+
+    left_out_arcs = [(record, arc) for record in cells for arc in record["arcs"] if arc["status"] == LEFT_OUT]
+    if left_out_arcs:
+        lines += [
+            "The arcs below are left out, each with the table-form point that sets its worst share, and every other "
+            "modelled arc is written.",
+            "",
+            "| cell | corner | arc | worst share | point |",
+            "|---|---|---|---|---|",
+            *(left_out_row(record, arc) for record, arc in left_out_arcs),
+        ]
+    else:
+        lines.append("Every modelled arc was written.")
+
+    lines += [
         "",
         "## Stage tables",
         "",
@@ -285,20 +423,23 @@ def render(run: dict, cells: list[dict]) -> str:
         "",
         "The chain runs from the input pin through the output net of each stage. A net that toggles under the arc "
         "and is held at its final level in a stage is named after the chain. Each share is the worst of the arc's "
-        "points. The AC difference is the largest difference between an entry of the AC run's matrix and the same "
-        "entry from the charge runs, in percent of the diagonal entry of the net that takes the charge.",
+        "points, and an arc that the first landing rejected reads rejected in its column. The gate column gives a "
+        "written arc's gate share. The AC difference is the largest difference between an entry of the AC run's "
+        "matrix and the same entry from the charge runs, in percent of the diagonal entry of the net that takes the "
+        "charge.",
     ]
 
     # one table per corner
     for corner in corners:
-        rows = [arc_row(record["cell"], arc) for record in cells if record["corner"] == corner for arc in record["arcs"]]
+        rows = [arc_row(record, arc) for record in cells if record["corner"] == corner for arc in record["arcs"]]
         lines += ["", f"### At {corner}", ""]
         if not rows:
             lines.append(f"No arc was modelled at {corner}.")
             continue
         lines += [
-            "| cell | arc | chain | first landing | printed law | smooth law | table | symmetric ties | AC difference (%) |",
-            "|---|---|---|---|---|---|---|---|---|",
+            "| cell | arc | chain | first landing | printed law | smooth law | table | symmetric ties | status | gate "
+            "| AC difference (%) |",
+            "|---|---|---|---|---|---|---|---|---|---|---|",
             *rows,
         ]
 
@@ -317,7 +458,9 @@ def render(run: dict, cells: list[dict]) -> str:
 
     rejected = [(record, entry) for record in cells for entry in record["rejected"]]
     lines += ["", "## Rejected arcs", ""]
-    if rejected:
+    if "first_landing" not in run["forms"]:
+        lines.append("The first landing was not run, so no arc was rejected.")
+    elif rejected:
         lines += ["| cell | corner | arc | reason |", "|---|---|---|---|"]
         for record, entry in rejected:
             arc = entry["arc"].removesuffix(f" {NO_SIDE_INPUTS}")

@@ -19,18 +19,21 @@ LAW_FORMS = ("printed", "smooth")
 DEVICES = ("nmos", "pmos")
 ABOUT = "Driver models written by `ubiety-pi drivers --models` from its records; regenerate with `make run`, do not edit."
 
-# The tolerances of a rebuilt sample against the committed one. The rebuild runs the same decks
-# through the same ngspice and fits, so it agrees to rounding; the tolerances are a tenth of
-# what the check itself resolves, so that nothing CI lets through moves a delay measurably.
-# A table's current is held to a tenth of its own interpolation limit (0.1 % of the on-current).
+# The tolerances of a rebuilt sample against the committed one. On this machine a rebuild on two
+# cores from an empty cache matched one on six cores in every digit, so the tolerances only
+# leave room for another host's floating point. Each is a tenth of what the check resolves, so
+# that nothing CI lets through moves a delay measurably. A table's current is held to a tenth of
+# its own interpolation limit (0.1 % of the on-current).
 CURRENT_SHARE = 1e-4
 # Capacitances, as a share of the largest entry of the arc's matrix
 CAPACITANCE_SHARE = 1e-4
-# Each law parameter, relatively; lmfit's least squares can end a few ulps apart when the
-# summation order of the linear algebra changes with the thread count
+# Each law parameter, relatively; a least-squares fit can end a few ulps apart when the
+# summation order of the linear algebra changes
 LAW_SHARE = 1e-3
 # A worst share of the bound, absolutely
 SHARE_DIFFERENCE = 1e-3
+# The table's gate and output levels in V; ngspice steps them, so they differ by rounding only
+AXIS_VOLTS = 1e-9
 
 
 def _table(record: dict) -> dict:
@@ -142,14 +145,17 @@ def _compare_table(found: Differences, where: str, built: dict, committed: dict)
     scale = abs(committed["on_current"])
     found.relative(f"{where} on_current", built["on_current"], committed["on_current"], CURRENT_SHARE)
     for axis in ("gate", "output"):
-        found.close(f"{where} current.{axis}", built["current"][axis], committed["current"][axis], 1.0, 1e-9)
+        found.close(f"{where} current.{axis}", built["current"][axis], committed["current"][axis], 1.0, AXIS_VOLTS)
     found.close(f"{where} current.current", built["current"]["current"], committed["current"]["current"], scale, CURRENT_SHARE)
     for form in LAW_FORMS:
         for device in DEVICES:
             new, old = built["laws"][form][device]["model"], committed["laws"][form][device]["model"]
             if found.same(f"{where} {form} {device} parameters", sorted(new), sorted(old)):
-                for name in old:
-                    found.relative(f"{where} {form} {device} {name}", new[name], old[name], LAW_SHARE)
+                for name, value in old.items():
+                    if isinstance(value, str):
+                        found.same(f"{where} {form} {device} {name}", new[name], value)
+                    else:
+                        found.relative(f"{where} {form} {device} {name}", new[name], value, LAW_SHARE)
 
 
 def _compare_arc(found: Differences, where: str, built: dict, committed: dict) -> None:

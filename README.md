@@ -70,8 +70,8 @@ the cell built per arc, that is per cell, input, side state and output, at each 
 model is the chain of stages that the arc passes through, from the input pin to the output,
 integrated as one system of node equations. Each stage's current is a table of its own DC
 current, and the capacitances between the chain's nets come from charge runs. `ubiety-pi
-drivers` writes the models to `build/drivers/<corner>/<cell>.json`, and `ubiety-pi
-report-drivers` writes `reports/drivers.md` from them.
+drivers` keeps its records in `build/drivers/<corner>/<cell>.json` and writes the committed
+models to `drivers/<corner>.json`, and `ubiety-pi report-drivers` writes `reports/drivers.md`.
 
 **A deviation the user must know.** The specification names the modified alpha-power law of the
 MRTD paper (Section 3.2) as the driver model. The models we write, and every figure we publish
@@ -169,6 +169,54 @@ the table chain with symmetric ties. FAx1_ASAP7_75t_R is not modelled at ff (Mak
 `DRIVERS_LEAVE_OUT`), because its transistor-level transitions from the all-high state find no
 operating point there.
 
+### Written arcs and the gate
+
+The 18 points decide which models are written. An arc whose table chain keeps every point within
+the bound at a corner is written at that corner, and any other arc is left out there. The law's
+shares at the same points are reported beside the table's and gate nothing. `ubiety-pi drivers
+--models drivers` writes one file per corner, `drivers/<corner>.json`, that lists every arc of
+every cell as written or left out with its worst point and share. A written arc carries its
+chain, its capacitance matrix and the coarse stage tables it uses, each with both laws'
+parameters. `drivers/sample/<corner>.json` holds the sample's entries from the same runs. Both
+are committed like the Liberty, so that later benches read every cell's models without fitting
+them.
+
+`ubiety_pi/drivers/library.py` reads the models back. It raises on a left-out arc, naming its
+miss, and on an arc that the file does not list, so that a failed trace cannot pass as a
+left-out arc. A case that needs a left-out arc is left out with it and named in
+`signoff/pending`. Each left-out arc stands there as `drivers:<cell>/<corner>/<arc>` with its
+miss, and each cell and corner where the law misses as `drivers:law/<cell>/<corner>`. `ubiety-pi
+pending-drivers` writes these rows from the corner files, and a test fails when the committed
+rows differ from what it would write.
+
+The 18 points chose the written arcs, so they cannot gate them. The gate is eight points per
+written arc that neither the fit nor the choice saw, at the geometric means of the grid's first
+and middle and of its middle and last slew, crossed with the same means of its loads, on both
+edges. `make run` applies it to every written arc, and two benches that `signoff` runs at each
+corner apply it to the sample cells on `signoff`'s own header and netlist.
+
+| bench | cell | figure | row |
+|---|---|---|---|
+| `gate_invx8` | INVx8_ASAP7_75t_SL | `worst_gate_share`, the worst share over the gate points of the written arcs | at most 1 |
+| | | `unlisted_arcs`, the arcs of the cell's truth table neither written nor named in `signoff/pending` | exactly 0 |
+| `gate_xor2xp5` | XOR2xp5_ASAP7_75t_L | as `gate_invx8` | as `gate_invx8` |
+
+A bench prints the arc and point that set the worst share. A sample cell with no written arc at
+a corner prints no worst share, so its row fails.
+
+CI rebuilds the sample at every corner with the table form only and compares it with
+`drivers/sample/` value by value. It fails on any difference beyond these tolerances, which
+`ubiety_pi/drivers/committed.py` names with their reasons.
+
+| value | tolerance |
+|---|---|
+| Stage table current | 1e-4 of the table's on-current, a tenth of the table's own limit |
+| Capacitance matrix entry | 1e-4 of the matrix's largest entry |
+| Law parameter | 1e-3 of its value |
+| Worst share of an arc, at its choice points and at its gate points | 1e-3 of the bound |
+| Stage table axes | 1 nV |
+| Arc list, status and chain | equal |
+
 ### Results
 
 | setting | value | where |
@@ -181,17 +229,27 @@ operating point there.
 | Integration | LSODA with the tables' own slopes as Jacobian, relative tolerance 1e-8 | `chain.respond` |
 
 `ubiety-pi drivers` with the cells and corners of `make drivers` gave the figures below at
-49ff10c, and `reports/drivers.md` gives them per cell, corner and arc. Of the 1944 points of the
-lumped-load check, the table chain keeps 1817 within the bound. It keeps every point of
-INVx8_ASAP7_75t_SL, BUFx4_ASAP7_75t_L and MAJx2_ASAP7_75t_SL at every corner, and of
-XOR2xp5_ASAP7_75t_L at tt and ss. Every other miss is at the smallest load of the kit's grid. We
+1d2d9f5, from an empty cache in `build/fresh21`, and `reports/drivers.md` gives them per cell,
+corner and arc. Of the 1944 points of the lumped-load check, the table chain keeps 1817 within
+the bound, and 55 of the 108 arcs keep all 18 of theirs and are written.
+
+| cell | written at tt | at ss | at ff | worst gate share |
+|---|---|---|---|---|
+| INVx8_ASAP7_75t_SL | 1 of 1 | 1 of 1 | 1 of 1 | 0.25 |
+| BUFx4_ASAP7_75t_L | 1 of 1 | 1 of 1 | 1 of 1 | 0.26 |
+| AOI22xp5_ASAP7_75t_R | 4 of 12 | 6 of 12 | 6 of 12 | 0.89 |
+| XOR2xp5_ASAP7_75t_L | 4 of 4 | 4 of 4 | 3 of 4 | 0.73 |
+| MAJx2_ASAP7_75t_SL | 6 of 6 | 6 of 6 | 6 of 6 | 0.65 |
+| FAx1_ASAP7_75t_R | 3 of 18 | 1 of 18 | not modelled | 0.93 |
+
+Every written arc meets the bound at its eight gate points, and a test holds the committed files
+to that. Every miss of the choice points but one is at the smallest load of the kit's grid. We
 take the cause to be the charge of the nets inside the series stacks, which a DC table does not
-hold and which is comparable with such a load, but it was not measured. That is 7 to 12 points a
-corner of AOI22xp5_ASAP7_75t_R and about 50 of FAx1_ASAP7_75t_R, whose SN edge also has the
-shoulder that keeps it out of the Liberty. On XOR2xp5_ASAP7_75t_L at ff, B to Y with A low misses
-one point, its slew at 320 ps into 2.88 fF, by 1.06 of the bound. Its output stage holds B at its
-final level, and at the slowest ramp B spends longest between its levels; that cause was not
-tested. Each cell with a miss stands in `signoff/pending` with its figures.
+hold and which is comparable with such a load, but it was not measured. The one other miss is
+B to Y of XOR2xp5_ASAP7_75t_L with A low at ff, its slew at 320 ps into 2.88 fF, by 1.06 of the
+bound. Its output stage holds B at its final level, and at the slowest ramp B spends longest
+between its levels; that cause was not tested. Each left-out arc stands in `signoff/pending`
+with its figures.
 
 | model | points within |
 |---|---|
@@ -205,10 +263,8 @@ The law keeps every point of a cell within the bound only once, the printed form
 BUFx4_ASAP7_75t_L at tt. Its misses stand in `signoff/pending` per cell and corner and gate
 nothing, since no model we write uses the law.
 
-That run started from an empty cache in `build/fresh` and took 41.1 minutes of wall time and
-189 core-minutes on six cores, against the first landing's 60 core-minutes. FAx1_ASAP7_75t_R
-took 110 of them. The CI stage builds the sample's five arcs at three corners with every model,
-and took 583 s of wall time and 17 core-minutes on two cores in CI on a clean clone of 49ff10c.
+The run took 38.4 minutes of wall time and 175 core-minutes on six cores. FAx1_ASAP7_75t_R took
+96 of them.
 
 ## Coupled lines
 
@@ -257,8 +313,8 @@ Two commands, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make run` | Characterises the drivers at tt, ss and ff, less those named in the Makefile's `LEAVE_OUT`, and writes `liberty/ubiety_<corner>.lib` and the sample `liberty/sample/ubiety_sample_<corner>.lib`; then models every arc of every driver at every corner, less `DRIVERS_LEAVE_OUT`, into `build/drivers/` and writes `reports/drivers.md` (`make drivers` does this part alone) |
-| `make test` | Runs pytest, rebuilds the CI sample into `build/lib/`, models the sample's arcs at every corner into `build/drivers-sample/`, maps the designs of `tests/cases/mapping/` onto the committed libraries, runs `signoff run signoff/ubiety.toml`, and prints `signoff/pending` with its own check |
+| `make run` | Characterises the drivers at tt, ss and ff, less those named in the Makefile's `LEAVE_OUT`, and writes `liberty/ubiety_<corner>.lib` and the sample `liberty/sample/ubiety_sample_<corner>.lib`; then models every arc of every driver at every corner, less `DRIVERS_LEAVE_OUT`, writes `drivers/<corner>.json` and `drivers/sample/<corner>.json`, `reports/drivers.md` and the driver rows of `signoff/pending` (`make drivers` does this part alone) |
+| `make test` | Runs pytest on every core, rebuilds the CI sample into `build/lib/`, models the sample's arcs at every corner in the table form and compares them with `drivers/sample/`, maps the designs of `tests/cases/mapping/` onto the committed libraries, runs `signoff run signoff/ubiety.toml`, and prints `signoff/pending` with its own check |
 
 Both create `.venv` with the Python packages of `pyproject.toml` on first use. `.ci/run` installs
 what is missing from Debian and then calls `make test`.
