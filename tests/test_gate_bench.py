@@ -79,3 +79,16 @@ def test_bench_repeats_the_committed_gate(monkeypatch, tmp_path, capsys):
     share = float(re.search(r"^worst_gate_share = (\S+)$", printed, re.M).group(1))
     assert share == pytest.approx(arc["gate"]["share"], abs=1e-4)
     assert "unlisted_arcs = 0" in printed and "# worst gate point: A->Y," in printed
+
+
+def test_model_file_of_another_supply_fails(monkeypatch, tmp_path, capsys):
+    signoff_environment(monkeypatch, tmp_path)
+    content = json.loads((MODELS / "tt.json").read_text())
+    content["cells"][INVERTER]["vdd"] = 0.77
+    models = tmp_path / "models"
+    models.mkdir()
+    (models / "tt.json").write_text(json.dumps(content))
+    (tmp_path / "pending").write_text("")
+
+    assert bench.main(["--cell", INVERTER, "--models", str(models), "--pending", str(tmp_path / "pending")]) == 1
+    assert "ours vdd of the model file 0.77" in capsys.readouterr().err

@@ -90,7 +90,7 @@ def run(cell: str, models: Path, pending: Path, workers: int) -> int:
     if not written:
         print(f"gate: {cell} has no written arc at {corner}, so it prints no worst share", file=sys.stderr)
         return 1
-    results = gate_points(context, model, written)
+    results = gate_points(context, model["tables"], written)
     judged = [(written[index], points) for index, points in sorted(results.items())]
     for arc, points in judged:
         within = sum(point_share(point) <= 1.0 for point in points)

@@ -378,17 +378,17 @@ def chain_records(context, netlist, chains: list[ChainArc]) -> tuple[list[dict],
     return tables, records
 
 
-def gate_points(context, found: dict, arcs: list[dict]) -> dict:
+def gate_points(context, tables: list[dict], arcs: list[dict]) -> dict:
     """The written form of each arc into the gate's eight loads, against the transistor-level cell.
 
-    found holds the cell's tables and vdd as a model file does; the references run on the
+    tables are the cell's stage tables that the arcs' chains name, and the references run on the
     context's own header and netlist. The result maps each arc's position in arcs to its points.
     """
     slews, loads = gate_grid(*context.kit.grid(context.cell, context.corner.name))
     logic_arcs = [logic.Arc(arc["output"], arc["related"], tuple(arc["side"].items()), arc["sense"]) for arc in arcs]
     store = TransitionStore(context, logic_arcs)
     store.fill(slews, loads, "gate references")
-    checks = {index: (logic_arcs[index], chain_runs(context, arc, found["tables"], WRITTEN_FORM)) for index, arc in enumerate(arcs)}
+    checks = {index: (logic_arcs[index], chain_runs(context, arc, tables, WRITTEN_FORM)) for index, arc in enumerate(arcs)}
     return lumped_checks(store, checks, slews, loads)
 
 
@@ -431,10 +431,9 @@ def characterise_drivers(
         arcs.append(records[chain])
 
     # the gate on the written arcs
-    found = {"cell": cell, "corner": corner_name, "vdd": context.corner.vdd, "tables": tables}
     written = [arc for arc in arcs if arc["status"] == WRITTEN]
     if written:
-        for index, points in gate_points(context, found, written).items():
+        for index, points in gate_points(context, tables, written).items():
             written[index]["gate"] = {"points": points, "worst": worst_point(points)}
     return {
         "cell": cell,
