@@ -325,6 +325,24 @@ committed library on and between grid points, compares them with the kit's table
 own benches as they are added. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands on the pending list.
 
+### CI budget
+
+CI must end within 60 minutes on two cores. `.ci/run` and `make test` print the time of each
+stage. The figures below were measured on two cores, each in the run named beside it.
+
+| stage | time | run |
+|---|---|---|
+| pytest, two workers | 5.3 minutes | `pytest -n auto --dist loadfile` at b4e2e27 |
+| Sample rebuild | 18.0 minutes | CI on a clean clone of 3f5ab63 |
+| Driver sample, table form, three corners | 8.1 minutes, 12.3 core-minutes | `ubiety-pi drivers --forms table` from an empty cache at 1d2d9f5 |
+| Mapping | 5 s | CI on a clean clone of 3f5ab63 |
+| `signoff run` | 6.8 minutes | CI on a clean clone of 3f5ab63, before the gate benches |
+| `gate_invx8`, each corner | 6 core-seconds | `signoff run --only spec` at b4e2e27 |
+| `gate_xor2xp5`, each corner | 17 core-seconds | as above |
+
+The driver stage ran every form at 3f5ab63 and took 10.4 minutes. The gate benches add about 70
+core-seconds to `signoff run` over the three corners.
+
 ## The Liberty sample
 
 The committed library in `liberty/` is the full build of `make run`. CI cannot afford the full
