@@ -11,6 +11,9 @@ SAMPLE := INVx8_ASAP7_75t_SL XOR2xp5_ASAP7_75t_L
 LEAVE_OUT := FAx1_ASAP7_75t_R/tt FAx1_ASAP7_75t_R/ss FAx1_ASAP7_75t_R/ff
 # FAx1_ASAP7_75t_R at ff: its transistor-level references from the all-high state find no operating point
 DRIVERS_LEAVE_OUT := FAx1_ASAP7_75t_R/ff
+# HOST:PORT of a dask scheduler that takes the ngspice jobs of `make run` in place of the local pool
+SCHEDULER ?=
+ON_SCHEDULER := $(if $(SCHEDULER),--scheduler $(SCHEDULER))
 
 .PHONY: run drivers test report report-lines report-drivers
 
@@ -22,14 +25,14 @@ $(VENV)/installed: pyproject.toml
 run: $(VENV)/installed
 	$(BIN)/ubiety-pi characterise --cells $(CELLS) --corners $(CORNERS) \
 		--library liberty/ubiety --sample $(SAMPLE) --sample-library liberty/sample/ubiety_sample \
-		--leave-out $(LEAVE_OUT)
+		--leave-out $(LEAVE_OUT) $(ON_SCHEDULER)
 	$(MAKE) drivers
 
 # chain models of every arc at every corner, the committed drivers/CORNER.json and
 # drivers/sample/CORNER.json, and reports/drivers.md and the driver rows of signoff/pending
 drivers: $(VENV)/installed
 	$(BIN)/ubiety-pi drivers --cells $(CELLS) --corners $(CORNERS) --out build/drivers \
-		--models drivers --sample $(SAMPLE) --leave-out $(DRIVERS_LEAVE_OUT)
+		--models drivers --sample $(SAMPLE) --leave-out $(DRIVERS_LEAVE_OUT) $(ON_SCHEDULER)
 	$(MAKE) report-drivers
 	$(BIN)/ubiety-pi pending-drivers drivers signoff/pending --corners $(CORNERS)
 

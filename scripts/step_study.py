@@ -14,18 +14,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ubiety_pi.characterise.step_study import CELLS, study  # noqa: E402
+from ubiety_pi.characterise.step_study import make_cells, study  # noqa: E402
 from ubiety_pi.kit import CORNERS  # noqa: E402
 
 
-def main() -> int:
+def parse(argv: list[str] | None = None) -> argparse.Namespace:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--output", type=Path, default=ROOT / "reports" / "step_study.json")
     parser.add_argument("--candidates", nargs="+", default=["transition/40", "transition/80", "transition/120", "floored/80"])
-    parser.add_argument("--cells", nargs="+", default=list(CELLS))
+    parser.add_argument("--cells", nargs="+", default=make_cells(ROOT / "Makefile"), help="default: the Makefile's CELLS")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
-    arguments = parser.parse_args()
+    return parser.parse_args(argv)
+
+
+def main() -> int:
+    arguments = parse()
 
     (ROOT / "build").mkdir(exist_ok=True)
     record = study(arguments.candidates, arguments.cells, arguments.corners, ROOT / "build", arguments.jobs)

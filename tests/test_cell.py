@@ -278,3 +278,26 @@ def test_input_ramp_is_straight_pieces_with_the_table_slew(tmp_path, input_edge)
     assert np.allclose(np.diff(times[1:]), np.diff(times[1:])[0])
     # 10 to 90 % of a straight ramp is 0.8 of it
     assert times[-1] - times[1] == pytest.approx(20.0 / 0.8)
+
+
+def test_transition_figures_are_read_through_their_spelled_names(tmp_path, monkeypatch):
+    monkeypatch.setattr(cell, "TRANSITION_FIGURES", tuple(reversed(cell.TRANSITION_FIGURES)))
+    monkeypatch.setattr(cell, "spelled", lambda names: {name: f"{name}_printed" for name in names})
+    context = xor_context(tmp_path, flat_kit_tables())
+    arc = next(a for a in xor_arcs() if a.related == "A" and a.sense == "positive_unate")
+    printed = {"delay": 12e-12, "slew": 7e-12, "charge": 3e-15, "window": 90e-12}
+
+    def answer(job):
+        levels = {"start": 0.0, "end": VDD} if job.params["output_edge"] == "rise" else {"start": VDD, "end": 0.0}
+        values = {**printed, **levels}
+        spelling = job.params["names"]
+        figures = {f"{spelling[name]}_{k}": values[name] for name in values for k in range(len(job.params["points"]))}
+        assert set(job.figures) == set(figures)
+        return figures
+
+    context.answer = answer
+    store = cell.TransitionStore(context, [arc])
+    store.fill([10.0], [1.0, 4.0], "grid")
+
+    for edge, load in itertools.product(cell.EDGES, [1.0, 4.0]):
+        assert tuple(store.values[(arc, edge, 10.0, load)]) == pytest.approx((12.0, 7.0, 3e-15, 90e-12))

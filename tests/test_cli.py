@@ -141,3 +141,12 @@ def test_command_line_forms_are_the_checked_forms():
     from ubiety_pi.drivers.model import CHECKED_FORMS as MODEL_FORMS
 
     assert CHECKED_FORMS == MODEL_FORMS
+
+
+def test_map_refuses_a_missing_design_list_in_one_line(tmp_path):
+    designs = tmp_path / "designs.list"
+    done = run_command(["map", "--designs", str(designs), "--liberty", "x.lib", "--build", str(tmp_path / "mapping")], tmp_path)
+
+    assert done.returncode == 1
+    assert done.stderr == f"ubiety-pi: design list {designs} does not exist\n"
+    assert done.stdout == ""

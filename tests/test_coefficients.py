@@ -115,3 +115,13 @@ def test_haar_is_refused():
 def test_garbled_requests_are_refused(settings):
     with pytest.raises(CoefficientError):
         connection_coefficients(**settings)
+
+
+def test_error_covers_the_difference_of_two_quadratures():
+    # six moments, where the tail is a fifth of the difference and cannot make up for a smaller one
+    stencil = connection_coefficients(6, nodes=48, panels=256)
+    taps = daubechies_filter(6)
+    coarse, _ = integrate(taps, 13, 48, 256)
+    fine, _ = integrate(taps, 13, 72, 512)
+
+    assert stencil.error >= np.max(np.abs(fine - coarse)) > 0

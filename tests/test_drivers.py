@@ -260,3 +260,13 @@ def test_pin_gate_waveform_is_the_input_ramp(tmp_path):
 
     corners = cell.ramp_points(context, context.full_ramp(40.0), context.corner.vdd, 0.0)
     assert list(zip(ramp.times, ramp.voltages)) == corners
+
+
+def test_stage_arc_is_a_value_to_key_on():
+    arc = logic.Arc("Y", "A", (("B", 0),), "positive_unate")
+    first, second = baseline.StageArc(arc, "5", "N_M3_g"), baseline.StageArc(arc, "5", "N_M3_g")
+
+    assert {first: "fit"}[second] == "fit"
+    assert len({first, second, baseline.StageArc(arc, "A", "A")}) == 2
+    with pytest.raises(AttributeError):
+        first.gate_net = "A"

@@ -5,31 +5,17 @@ The case keeps two of the lumped-load points and two of the gate points of each 
 
 import json
 import re
-import shutil
 from pathlib import Path
 
 import pytest
 
+from report_cases import CaseFolder
 from ubiety_pi.cli import main as cli
 from ubiety_pi.correlate.drivers_report import ReportError, load, main, render
 
 CASE = Path(__file__).parent / "cases" / "drivers_report"
+RECORDS = CaseFolder(CASE, "drivers")
 XOR = "tt/XOR2xp5_ASAP7_75t_L.json"
-
-
-def copied(tmp_path: Path) -> Path:
-    folder = tmp_path / "drivers"
-    shutil.copytree(CASE, folder)
-    return folder
-
-
-def edited(tmp_path: Path, name: str, change) -> Path:
-    folder = copied(tmp_path)
-    path = folder / name
-    record = json.loads(path.read_text())
-    change(record)
-    path.write_text(json.dumps(record))
-    return folder
 
 
 def section_row(text: str, heading: str, start: str) -> list[str]:
@@ -109,7 +95,7 @@ def test_corners_keep_their_order_whatever_run_json_lists(tmp_path):
     def ss_first(run):
         run["cells"] = dict(sorted(run["cells"].items(), key=lambda item: not item[0].endswith("/ss")))
 
-    text = render(*load(edited(tmp_path, "run.json", ss_first)))
+    text = render(*load(RECORDS.edited(tmp_path, "run.json", ss_first)))
     assert text.index("| INVx8_ASAP7_75t_SL | tt |") < text.index("| INVx8_ASAP7_75t_SL | ss |")
     assert text.index("### At tt") < text.index("### At ss")
 
@@ -122,7 +108,7 @@ def test_worst_table_share_names_its_arc(tmp_path, larger, named):
             arc["lumped"]["table"][1]["delay_share" if index else "transition_share"] = 1.40 if index == larger else 1.30
 
     # with B->Y A=0's rise point at 1.15, three of the six points are within
-    row = summary_row(render(*load(edited(tmp_path, XOR, plant))), "XOR2xp5_ASAP7_75t_L", "tt")
+    row = summary_row(render(*load(RECORDS.edited(tmp_path, XOR, plant))), "XOR2xp5_ASAP7_75t_L", "tt")
     assert row[11:14] == ["1.40", "3/6", named]
 
 
@@ -137,7 +123,7 @@ def test_worst_table_share_names_its_point(tmp_path, rise, fall, named):
         points[0]["delay_share"], points[1]["transition_share"] = rise, fall
 
     # both points of A->Y B=0 and the rise point of B->Y A=0 past the bound
-    text = render(*load(edited(tmp_path, XOR, plant)))
+    text = render(*load(RECORDS.edited(tmp_path, XOR, plant)))
     assert summary_row(text, "XOR2xp5_ASAP7_75t_L", "tt")[11:14] == ["1.40", "3/6", named]
     assert section_row(text, "### At tt", "XOR2xp5_ASAP7_75t_L | A->Y B=0")[6] == "1.40"
 
@@ -148,7 +134,7 @@ def test_a_point_at_the_bound_is_within(tmp_path, share, count):
     def plant(record):
         record["arcs"][1]["lumped"]["table"][1]["transition_share"] = share
 
-    assert summary_row(render(*load(edited(tmp_path, XOR, plant))), "XOR2xp5_ASAP7_75t_L", "tt")[12] == count
+    assert summary_row(render(*load(RECORDS.edited(tmp_path, XOR, plant))), "XOR2xp5_ASAP7_75t_L", "tt")[12] == count
 
 
 def test_left_out_arc_is_listed_and_kept_out_of_the_gate(tmp_path):
@@ -160,7 +146,7 @@ def test_left_out_arc_is_listed_and_kept_out_of_the_gate(tmp_path):
         arc["status"] = "left out"
         del arc["gate"]
 
-    text = render(*load(edited(tmp_path, XOR, leave_out)))
+    text = render(*load(RECORDS.edited(tmp_path, XOR, leave_out)))
     section = text.split("\n## Written and left-out arcs\n")[1].split("\n## ")[0]
     assert [line for line in section.splitlines() if line.startswith("| XOR2xp5_ASAP7_75t_L |")] == [
         "| XOR2xp5_ASAP7_75t_L | tt | A->Y B=1 | 1.20 | delay 42.40 ps against 40.00 ps, fall input at 320 ps into 2.88 fF |",
@@ -181,7 +167,7 @@ def test_cell_without_a_written_arc_has_no_gate(tmp_path):
         arc["worst"]["share"], arc["status"] = 1.2, "left out"
         del arc["gate"]
 
-    text = render(*load(edited(tmp_path, "ss/INVx8_ASAP7_75t_SL.json", leave_out)))
+    text = render(*load(RECORDS.edited(tmp_path, "ss/INVx8_ASAP7_75t_SL.json", leave_out)))
     row = summary_row(text, "INVx8_ASAP7_75t_SL", "ss")
     assert [row[4], *row[14:]] == ["0/1", "none", ""]
 
@@ -190,7 +176,7 @@ def test_every_arc_written_is_said(tmp_path):
     def written(record):
         record["arcs"].pop()
 
-    text = render(*load(edited(tmp_path, XOR, written)))
+    text = render(*load(RECORDS.edited(tmp_path, XOR, written)))
     assert "## Written and left-out arcs\n\nEvery modelled arc was written.\n" in text
 
 
@@ -205,7 +191,7 @@ def test_gate_is_the_larger_of_the_written_arcs(tmp_path, larger, named):
         for index, arc in enumerate(record["arcs"][:2]):
             arc["gate"]["worst"]["share"] = 0.80 if index == larger else 0.75
 
-    text = render(*load(edited(tmp_path, XOR, plant)))
+    text = render(*load(RECORDS.edited(tmp_path, XOR, plant)))
     assert summary_row(text, "XOR2xp5_ASAP7_75t_L", "tt")[14:] == ["0.80", named]
     gates = [section_row(text, "### At tt", f"XOR2xp5_ASAP7_75t_L | A->Y B={side}")[9] for side in (0, 1)]
     assert gates == (["0.80", "0.75"] if larger == 0 else ["0.75", "0.80"])
@@ -226,7 +212,7 @@ def table_only(folder: Path) -> None:
 
 
 def test_run_of_the_table_form_alone(tmp_path):
-    folder = copied(tmp_path)
+    folder = RECORDS.copied(tmp_path)
     table_only(folder)
     text = render(*load(folder))
     lines = text.splitlines()
@@ -250,7 +236,7 @@ def test_run_without_one_form_names_it(tmp_path):
     def without_symmetric_ties(record):
         record["forms"].remove("table_symmetric")
 
-    folder = edited(tmp_path, "run.json", without_symmetric_ties)
+    folder = RECORDS.edited(tmp_path, "run.json", without_symmetric_ties)
     for name in (XOR, "tt/INVx8_ASAP7_75t_SL.json", "ss/INVx8_ASAP7_75t_SL.json"):
         changed(without_symmetric_ties)(folder, name)
     assert "The symmetric ties form was not run, and its columns read not run." in render(*load(folder))
@@ -280,7 +266,8 @@ def test_worst_interpolation_error_over_the_tables(tmp_path, first, last):
         record["tables"][0]["interpolation_error_pct"] = first
         record["tables"][3]["interpolation_error_pct"] = last
 
-    assert section_row(render(*load(edited(tmp_path, XOR, plant))), "## Stage tables", "XOR2xp5_ASAP7_75t_L | tt")[5] == "0.099"
+    text = render(*load(RECORDS.edited(tmp_path, XOR, plant)))
+    assert section_row(text, "## Stage tables", "XOR2xp5_ASAP7_75t_L | tt")[5] == "0.099"
 
 
 @pytest.mark.parametrize("nmos, pmos", [(14.0, 13.0), (13.0, 14.0)], ids=["NMOS larger", "PMOS larger"])
@@ -289,7 +276,7 @@ def test_worst_law_error_over_both_devices_and_every_table(tmp_path, nmos, pmos)
         record["tables"][1]["laws"]["smooth"]["nmos"]["errors"]["saturation"]["worst_pct"] = nmos
         record["tables"][2]["laws"]["smooth"]["pmos"]["errors"]["saturation"]["worst_pct"] = pmos
 
-    row = section_row(render(*load(edited(tmp_path, XOR, plant))), "## Stage tables", "XOR2xp5_ASAP7_75t_L | tt")
+    row = section_row(render(*load(RECORDS.edited(tmp_path, XOR, plant))), "## Stage tables", "XOR2xp5_ASAP7_75t_L | tt")
     assert row[6:] == ["10.1", "7.6", "10.1", "14.0"]
 
 
@@ -303,7 +290,7 @@ def test_worst_ac_difference_over_the_entries(tmp_path, tie, difference):
         # against 8.96 on A, 0.448 is 5.00 % and 0.1792 is 2.00 %, against 3.33 % on Y's own 6.00
         record["arcs"][1]["capacitance"]["ac"][0][1] = tie
 
-    text = render(*load(edited(tmp_path, XOR, plant)))
+    text = render(*load(RECORDS.edited(tmp_path, XOR, plant)))
     assert section_row(text, "### At tt", "XOR2xp5_ASAP7_75t_L | A->Y B=1")[-1] == difference
 
 
@@ -316,7 +303,7 @@ def test_cell_with_every_arc_rejected_prints_none(tmp_path):
     def rejected(record):
         record["arcs"], record["tables"] = [], []
 
-    text = render(*load(edited(tmp_path, XOR, rejected)))
+    text = render(*load(RECORDS.edited(tmp_path, XOR, rejected)))
     assert summary_row(text, "XOR2xp5_ASAP7_75t_L", "tt") == [
         "XOR2xp5_ASAP7_75t_L", "tt", "0", "1", "0/0", "none", "0/0", "none", "0/0", "none", "0/0", "none", "0/0", "",
         "none", "",
@@ -326,7 +313,7 @@ def test_cell_with_every_arc_rejected_prints_none(tmp_path):
 
 
 def test_commit_with_changes_is_named(tmp_path):
-    folder = edited(tmp_path, "run.json", lambda run: run.update(commit="abc1234+changes"))
+    folder = RECORDS.edited(tmp_path, "run.json", lambda run: run.update(commit="abc1234+changes"))
     assert "at commit abc1234 with uncommitted changes in" in render(*load(folder))
 
 
@@ -406,7 +393,7 @@ def rejected_without_first_landing(folder):
     ],
 )
 def test_refusals(tmp_path, capsys, damage, message):
-    folder = copied(tmp_path)
+    folder = RECORDS.copied(tmp_path)
     damage(folder)
     with pytest.raises(ReportError, match=re.escape(message)):
         render(*load(folder))

@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import re
 
 import numpy as np
 import pytest
@@ -210,7 +211,8 @@ def test_no_convergence_within_five_doublings_raises(monkeypatch, tmp_path):
     case = bus_case()
     batches = fake_simulation(monkeypatch, case, [2.0, 1.6, 1.2, 0.9, 0.6, 0.4])
 
-    with pytest.raises(LadderError, match="after 5 doublings from 10 segments"):
+    listed = "20: 2.000 mV, 40: 1.600 mV, 80: 1.200 mV, 160: 0.900 mV, 320: 0.600 mV"
+    with pytest.raises(LadderError, match=re.escape(f"after 5 doublings from 10 segments ({listed})") + "$"):
         refine(case, tmp_path)
 
     assert max(max(batch) for batch in batches) == 320

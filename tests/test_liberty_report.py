@@ -31,10 +31,12 @@ def arc_item(report: dict, name: str) -> dict:
     return next(item for item in report["checks"]["arcs"]["items"] if item["name"] == name)
 
 
-def without_between(cell: str, corner: str):
+def without_arc_items(cell: str, corner: str, between: bool):
     def change(report):
         items = report["checks"]["arcs"]["items"]
-        items[:] = [item for item in items if not (item["name"].startswith(f"{cell}/{corner}/") and item["name"].endswith("/between"))]
+        items[:] = [
+            item for item in items if not (item["name"].startswith(f"{cell}/{corner}/") and item["name"].endswith("/between") == between)
+        ]
 
     return change
 
@@ -174,9 +176,10 @@ def test_constraint_rows_stay_out_of_median(tmp_path):
         (lambda report: report["checks"].pop("reference"), "has no reference items"),
         (lambda report: arc_item(report, f"{BUFFER}/ss/delay/A-Y/fall").pop("table_ps"), "has no table_ps"),
         (lambda report: report["figures"].update(kit_median_error_ss_plain_pct=5.1), "signoff's kit_median_error_ss_plain_pct is 5.1"),
-        (without_between(BUFFER, "ss"), f"{BUFFER} at ss lacks on-grid or between-point"),
+        (without_arc_items(BUFFER, "ss", between=True), f"{BUFFER} at ss lacks on-grid or between-point"),
+        (without_arc_items(BUFFER, "ss", between=False), f"{BUFFER} at ss lacks on-grid or between-point"),
     ],
-    ids=["no arcs", "no reference", "no table_ps", "median disagrees", "no between points"],
+    ids=["no arcs", "no reference", "no table_ps", "median disagrees", "no between points", "no on-grid points"],
 )
 def test_incomplete_report_stops(tmp_path, change, message):
     path = edited(tmp_path, change)

@@ -185,6 +185,55 @@ def test_victim_peak_keeps_its_sign(sign):
     assert figures["in_phase"]["delay_s"] == pytest.approx(49e-12)
 
 
+def crossing_modes(time, quiet):
+    far = np.zeros((2, 3, len(time)))
+    far[1, 0] = quiet
+    far[1, 1] = np.linspace(0, 0.7, len(time))
+    far[1, 2] = np.linspace(0.7, 0, len(time))
+    return far
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("offset", [0.3, -0.3], ids=["larger neighbour right", "larger neighbour left"])
+def test_victim_peak_is_the_vertex_between_samples(offset, sign):
+    time = np.linspace(0, 100e-12, 101)
+    top = (50 + offset) * 1e-12
+    quiet = sign * (0.05 - 0.05 * ((time - top) / 51e-12) ** 2)
+
+    figures = xtalk.victim_figures(replace(BUS, start=0.0, transition=2e-12), time, crossing_modes(time, quiet))
+
+    step = time[1] - time[0]
+    assert abs(figures["functional"]["peak_time_s"] - (top - 1e-12)) < 1e-12 * step
+    assert figures["functional"]["peak_v"] == pytest.approx(sign * 0.05, rel=1e-12)
+
+
+@pytest.mark.parametrize("times", [(0.0, 0.7, 2.0), (0.0, 1.3, 2.0)], ids=["short then long", "long then short"])
+@pytest.mark.parametrize("top", [0.9, 1.1])
+def test_vertex_of_unequally_spaced_samples(times, top):
+    values = [0.2 - 0.4 * (t - top) ** 2 for t in times]
+
+    found = xtalk.vertex(times, values)
+
+    assert found == pytest.approx((top, 0.2), abs=1e-12)
+
+
+@pytest.mark.parametrize("values", [(0.1, 0.2, 0.3), (0.3, 0.2, 0.1), (0.2, 0.2, 0.2)], ids=["rising", "falling", "flat"])
+def test_vertex_without_a_middle_extremum_fails(values):
+    with pytest.raises(xtalk.FigureError, match="not their extremum"):
+        xtalk.vertex((0.0, 1.0, 2.0), values)
+
+
+@pytest.mark.parametrize("edge", [0, -1], ids=["first sample", "last sample"])
+def test_victim_peak_at_the_window_edge_fails(edge):
+    time = np.linspace(0, 100e-12, 101)
+    quiet = 0.05 * np.exp(-time / 30e-12)
+    if edge:
+        quiet = quiet[::-1]
+
+    with pytest.raises(xtalk.FigureError, match="window's edge"):
+        xtalk.victim_figures(replace(BUS, start=0.0, transition=2e-12), time, crossing_modes(time, quiet))
+
+
 def test_waveform_error_refuses_a_reference_past_the_solver():
     time = np.linspace(0, 1, 11)
     with pytest.raises(xtalk.FigureError, match="did not reach"):

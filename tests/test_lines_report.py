@@ -1,30 +1,15 @@
 """reports/lines.md from two small bench records, short and paper."""
 
-import json
-import shutil
 from pathlib import Path
 
 import pytest
 
+from report_cases import CaseFolder
 from ubiety_pi.cli import main as cli
 from ubiety_pi.correlate.lines_report import ReportError, fixed, render
 
 CASE = Path(__file__).parent / "cases" / "lines_report"
-
-
-def copied(tmp_path: Path) -> Path:
-    folder = tmp_path / "xtalk"
-    shutil.copytree(CASE, folder)
-    return folder
-
-
-def edited(tmp_path: Path, case: str, change) -> Path:
-    folder = copied(tmp_path)
-    path = folder / f"{case}.json"
-    record = json.loads(path.read_text())
-    change(record)
-    path.write_text(json.dumps(record))
-    return folder
+RECORDS = CaseFolder(CASE, "xtalk")
 
 
 @pytest.mark.parametrize(
@@ -60,7 +45,7 @@ def test_render_follows_list_and_records():
 
 
 def test_uncommitted_changes_are_named(tmp_path):
-    folder = copied(tmp_path)
+    folder = RECORDS.copied(tmp_path)
     for case in ("short", "paper"):
         path = folder / f"{case}.json"
         path.write_text(path.read_text().replace('"abc1234"', '"abc1234+changes"'))
@@ -95,14 +80,14 @@ def no_field(*keys):
     ids=["no worst time", "no ladder delay", "no modal block", "null error", "no ladder changes", "two commits", "wrong case"],
 )
 def test_incomplete_records_stop(tmp_path, case, change, message):
-    folder = edited(tmp_path, case, change)
+    folder = RECORDS.edited(tmp_path, f"{case}.json", change)
 
     with pytest.raises(ReportError, match=message):
         render(folder, folder / "cases.list")
 
 
 def test_listed_case_without_record_stops(tmp_path):
-    folder = copied(tmp_path)
+    folder = RECORDS.copied(tmp_path)
     (folder / "short.json").unlink()
 
     with pytest.raises(ReportError, match=r"short\.json is missing, and case short is on"):
@@ -116,7 +101,7 @@ def test_command_writes_report_or_stops(tmp_path, capsys):
     assert cli(arguments) == 0
     assert output.read_text() == render(CASE, CASE / "cases.list")
 
-    folder = copied(tmp_path)
+    folder = RECORDS.copied(tmp_path)
     (folder / "paper.json").unlink()
     assert cli(["report-lines", str(folder), str(tmp_path / "again.md"), "--cases", str(folder / "cases.list")]) == 1
     assert "paper.json is missing" in capsys.readouterr().err

@@ -1,10 +1,15 @@
-"""The step study's worst error and its rules."""
+"""The step study's worst error, its rules and its cells."""
+
+import importlib.util
+import subprocess
+from pathlib import Path
 
 import pytest
 
 from ubiety_pi.characterise import cell, step_study
 
 REFERENCE = {"a": {"delay": 100.0, "slew": 40.0}, "b": {"delay": 10.0, "slew": 8.0}}
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
@@ -64,3 +69,39 @@ def test_figures_over_their_allowance_are_counted():
     figures = {"a": {"delay": 100.12, "slew": 40.06}, "b": {"delay": 10.04, "slew": 8.0}}
 
     assert step_study.compare(figures, REFERENCE)["over"] == 2
+
+
+def test_script_studies_the_cells_that_make_expands():
+    spec = importlib.util.spec_from_file_location("step_study_script", ROOT / "scripts" / "step_study.py")
+    script = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(script)
+    command = ["make", "-s", "--no-print-directory", "--eval=print-cells: ; @echo $(CELLS)", "print-cells"]
+    expanded = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=True, timeout=60).stdout.split()
+
+    assert len(expanded) > 1
+    assert script.parse([]).cells == expanded
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "CORNERS := tt ss ff\n",
+        "CELLS :=\n",
+        "CELLS := INVx8_ASAP7_75t_SL \\\n\tBUFx4_ASAP7_75t_L\n",
+        "CELLS := INVx8_ASAP7_75t_SL $(MORE)\n",
+        "CELLS := INVx8_ASAP7_75t_SL\nCELLS := BUFx4_ASAP7_75t_L\n",
+    ],
+)
+def test_garbled_cells_line_is_refused(tmp_path, text):
+    makefile = tmp_path / "Makefile"
+    makefile.write_text(text)
+
+    with pytest.raises(ValueError, match="CELLS"):
+        step_study.make_cells(makefile)
+
+
+def test_cells_line_is_read_whole(tmp_path):
+    makefile = tmp_path / "Makefile"
+    makefile.write_text("SAMPLE := INVx8_ASAP7_75t_SL\nCELLS := INVx8_ASAP7_75t_SL  BUFx4_ASAP7_75t_L\n")
+
+    assert step_study.make_cells(makefile) == ["INVx8_ASAP7_75t_SL", "BUFx4_ASAP7_75t_L"]

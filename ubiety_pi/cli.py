@@ -25,6 +25,7 @@ def _check_leave_out(arguments, doing: str) -> None:
 def _characterise(arguments) -> int:
     from .characterise.cell import characterise
     from .liberty.writer import write_library
+    from .spice.runner import connect
 
     kit = Kit()
     command = "ubiety-pi " + " ".join(shlex.quote(a) for a in sys.argv[1:])
@@ -37,6 +38,7 @@ def _characterise(arguments) -> int:
     sampled = sorted(entry for entry in arguments.leave_out if entry.split("/")[0] in arguments.sample)
     if sampled:
         raise SystemExit(f"--leave-out names a sample cell, which CI rebuilds at every corner: {', '.join(sampled)}")
+    connect(arguments.scheduler)
     for corner in arguments.corners:
         models = []
         for cell in arguments.cells:
@@ -88,12 +90,14 @@ def _drivers(arguments) -> int:
     from .drivers.gate import WRITTEN, describe
     from .drivers.model import characterise_drivers
     from .provenance import commit
+    from .spice.runner import connect
 
     kit = Kit()
     _check_leave_out(arguments, "fitted")
     missing = sorted(set(arguments.sample) - set(arguments.cells))
     if missing:
         raise SystemExit(f"sample cells {missing} must be among --cells")
+    connect(arguments.scheduler)
     out = Path(arguments.out)
     started, wall = core_seconds(), time.time()
     command = "ubiety-pi " + " ".join(shlex.quote(a) for a in sys.argv[1:])
@@ -143,6 +147,7 @@ def main(argv: list[str] | None = None) -> int:
     characterise.add_argument("--sample", nargs="*", default=[], help="cells of the sample library")
     characterise.add_argument("--sample-library", help="path prefix of a library holding only the sample cells")
     characterise.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
+    characterise.add_argument("--scheduler", metavar="HOST:PORT", help="run the ngspice jobs on this dask.distributed scheduler's workers")
     characterise.add_argument(
         "--leave-out", nargs="*", default=[], metavar="CELL/CORNER", help="neither characterised nor written at that corner"
     )
@@ -154,6 +159,7 @@ def main(argv: list[str] | None = None) -> int:
     drivers.add_argument("--build", default="build")
     drivers.add_argument("--out", default="build/drivers")
     drivers.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
+    drivers.add_argument("--scheduler", metavar="HOST:PORT", help="run the ngspice jobs on this dask.distributed scheduler's workers")
     drivers.add_argument("--leave-out", nargs="*", default=[], metavar="CELL/CORNER", help="not fitted at that corner")
     drivers.add_argument("--forms", nargs="+", default=list(CHECKED_FORMS), choices=CHECKED_FORMS, help="forms run into the lumped loads")
     drivers.add_argument("--models", help="folder of the corner files CORNER.json, and of sample/CORNER.json with --sample")
@@ -214,9 +220,10 @@ def _refusals() -> tuple[type[Exception], ...]:
     from .drivers import DriverError
     from .drivers.library import ModelError
     from .drivers.stage import StageError
+    from .mapping.yosys import MappingError
     from .spice.runner import SimulationError
 
-    return KitError, LogicError, SimulationError, DriverError, StageError, ModelError
+    return KitError, LogicError, SimulationError, DriverError, StageError, ModelError, MappingError
 
 
 def _pending(arguments: list[str]) -> int:
@@ -232,13 +239,9 @@ def _report_liberty(arguments) -> int:
 
 
 def _map(arguments) -> int:
-    from .mapping.yosys import MappingError, map_all
+    from .mapping.yosys import map_all
 
-    try:
-        lines = map_all(Path(arguments.designs), [Path(p) for p in arguments.liberty], Path(arguments.build))
-    except MappingError as error:
-        print(f"ubiety-pi map: {error}", file=sys.stderr)
-        return 1
+    lines = map_all(Path(arguments.designs), [Path(p) for p in arguments.liberty], Path(arguments.build))
     print("\n".join(lines))
     return 0
 

@@ -45,6 +45,13 @@ RAMP_PIECES = 10
 
 SUPPLY_PINS = ("VDD", "VSS")
 
+# rshunt of the deck header in Ohm, as written into the deck, so that every other deck keeps its text
+SHUNT_OHMS = "1e15"
+CELL_SHUNT_OHMS = {
+    # with A, B and CI high no operating point is found under 1e15, nor under 2e14 or 1e14
+    ("FAx1_ASAP7_75t_R", "ff"): "5e14",
+}
+
 EDGES = ("rise", "fall")
 
 # figures of static.sp, per output and state and per state
@@ -84,6 +91,7 @@ class Context:
             "cell": self.cell,
             "ports": self.ports,
             "header": self.header,
+            "shunt": CELL_SHUNT_OHMS.get((self.cell, self.corner.name), SHUNT_OHMS),
         }
 
     def level(self, bit: int) -> float:
@@ -240,6 +248,7 @@ class TransitionStore:
             )
         start, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
         first_level, last_level = slew_levels(context, output_edge)
+        names = spelled(TRANSITION_FIGURES)
         params = {
             **context.base_params(),
             "related": arc.related,
@@ -255,9 +264,9 @@ class TransitionStore:
             "first_level": first_level,
             "last_level": last_level,
             "points": points,
-            "names": spelled(TRANSITION_FIGURES),
+            "names": names,
         }
-        figures = tuple(f"{name}_{k}" for k in range(len(loads)) for name in TRANSITION_FIGURES)
+        figures = tuple(f"{names[name]}_{k}" for k in range(len(loads)) for name in TRANSITION_FIGURES)
         label = f"{context.cell}-{arc.related}-{arc.output}-{input_edge}"
         return Job("transition.sp", params, figures, label=label)
 
@@ -273,10 +282,12 @@ class TransitionStore:
             return
         results = self.context.run(jobs, title)
         vdd = self.context.corner.vdd
+        names = spelled(TRANSITION_FIGURES)
         for (arc, input_edge, slew, wanted), figures in zip(keys, results):
             output_edge = arc.output_edge(input_edge)
             for k, load in enumerate(wanted):
-                levels = (figures[f"start_{k}"], figures[f"end_{k}"])
+                point = {name: figures[f"{names[name]}_{k}"] for name in TRANSITION_FIGURES}
+                levels = (point["start"], point["end"])
                 expected = (0, 1) if output_edge == "rise" else (1, 0)
                 try:
                     found = tuple(logic.logic_level(v, vdd) for v in levels)
@@ -288,10 +299,10 @@ class TransitionStore:
                         f"slew {slew:g}, load {load:g}: output goes from {levels[0]:.4g} V to {levels[1]:.4g} V"
                     )
                 self.values[(arc, input_edge, slew, load)] = Transition(
-                    delay=figures[f"delay_{k}"] / self.context.time,
-                    slew=figures[f"slew_{k}"] / self.context.time,
-                    charge=figures[f"charge_{k}"],
-                    window=figures[f"window_{k}"],
+                    delay=point["delay"] / self.context.time,
+                    slew=point["slew"] / self.context.time,
+                    charge=point["charge"],
+                    window=point["window"],
                 )
 
     def table(self, arc, input_edge, slews, loads, figure: str) -> np.ndarray:

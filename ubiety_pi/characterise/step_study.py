@@ -17,18 +17,23 @@ from ..provenance import commit, core_seconds
 from . import cell, logic
 from .tables import allowed_error
 
-CELLS = (
-    "INVx8_ASAP7_75t_SL",
-    "BUFx4_ASAP7_75t_L",
-    "AOI22xp5_ASAP7_75t_R",
-    "XOR2xp5_ASAP7_75t_L",
-    "MAJx2_ASAP7_75t_SL",
-    "FAx1_ASAP7_75t_R",
-)
+# the Makefile's cell list, one line of names that `make run` characterises
+_CELLS_LINE = re.compile(r"^CELLS\s*:=(.*)$", re.M)
 
 # the agreement asked of a rule against stop/4000
 STUDY_PERCENT = 0.1
 STUDY_PS = 0.05
+
+
+def make_cells(makefile: Path) -> list[str]:
+    """The library's cells as the Makefile's CELLS line lists them."""
+    lines = _CELLS_LINE.findall(makefile.read_text())
+    if len(lines) != 1:
+        raise ValueError(f"{makefile} has {len(lines)} CELLS lines, not one")
+    cells = lines[0].split()
+    if not cells or not all(re.fullmatch(r"\w+", name) for name in cells):
+        raise ValueError(f"{makefile}: the CELLS line is not a list of cell names: {lines[0].strip()!r}")
+    return cells
 
 
 def window_rule(steps: int):

@@ -201,8 +201,9 @@ def render(folder: Path, case_list: Path) -> str:
         "",
         "## Victim figures",
         "",
-        "The peak time runs from the aggressor's source 50 % crossing, and each delay from the victim's "
-        "source 50 % crossing to its far end's. Each solver's value is followed by its difference from the ladder.",
+        "The peak is the vertex of the parabola through the extremal sample and its two neighbours, and its "
+        "time runs from the aggressor's source 50 % crossing. Each delay runs from the victim's source 50 % "
+        "crossing to its far end's. Each solver's value is followed by its difference from the ladder.",
         "",
         "| case | figure | ladder | " + " | ".join(f"{name} | {name} − ladder" for name in solvers) + " |",
         "|---|---|---|" + "---|---|" * len(solvers),

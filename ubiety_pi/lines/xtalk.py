@@ -66,6 +66,18 @@ def crossing(time, wave, level: float, rising: bool, after: float = -np.inf) -> 
     return float(time[i] - shifted[i] * (time[i + 1] - time[i]) / (shifted[i + 1] - shifted[i]))
 
 
+def vertex(times, values) -> tuple[float, float]:
+    """Time and value at the vertex of the parabola through three samples, spaced evenly or not."""
+    (t0, t1, t2), (v0, v1, v2) = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    before, after = t0 - t1, t2 - t1
+    rise_before, rise_after = v0 - v1, v2 - v1
+    curvature = (rise_before * after - rise_after * before) / (before * after * (before - after))
+    if rise_before * rise_after < 0 or not curvature or not np.isfinite(curvature):
+        raise FigureError(f"the middle of the samples at {t0:.4g}, {t1:.4g} and {t2:.4g} s is not their extremum")
+    slope = rise_before / before - curvature * before
+    return float(t1 - slope / (2 * curvature)), float(v1 - slope**2 / (4 * curvature))
+
+
 def victim_figures(case: BusCase, time, far, victim: int = 1) -> dict:
     """Figures of the victim's far end per mode; far is shaped (line, mode, step) over MODES."""
     far = np.asarray(far, dtype=float)
@@ -78,7 +90,10 @@ def victim_figures(case: BusCase, time, far, victim: int = 1) -> dict:
     # functional: aggressor rises, victim held low
     quiet = far[victim, MODES.index("functional")]
     peak = int(np.argmax(np.abs(quiet)))
-    figures["functional"] = {"peak_v": float(quiet[peak]), "peak_time_s": float(time[peak] - middle)}
+    if peak in (0, len(quiet) - 1):
+        raise FigureError(f"the victim's functional peak is at the window's edge, {time[peak]:.4g} s")
+    peak_time, peak_v = vertex(time[peak - 1 : peak + 2], quiet[peak - 1 : peak + 2])
+    figures["functional"] = {"peak_v": peak_v, "peak_time_s": peak_time - middle}
 
     # in-phase and out-phase: victim's source 50 % to its far end 50 %
     for mode, rising in (("in_phase", True), ("out_phase", False)):

@@ -3,7 +3,8 @@
 Every job runs in a folder of its own with a .spiceinit that loads the OSDI model, if the job
 has transistors, and keeps ngspice on one thread. Both output streams are read on every run,
 because ngspice 45 exits 0 when a .meas inside a .control block fails. Results are cached by
-deck text.
+deck text. Jobs run on a local process pool, or with connect() on a dask.distributed cluster whose
+workers see the kit at the same paths.
 """
 
 from __future__ import annotations
@@ -14,8 +15,9 @@ import json
 import os
 import re
 import subprocess
+import tempfile
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import jinja2
@@ -23,6 +25,11 @@ import numpy as np
 
 TEMPLATES = Path(__file__).parent / "templates"
 RUN_LIMIT_SECONDS = 1800
+
+# A scheduler on the network answers within a second, so a wrong or dead address stops the
+# command after this long rather than after distributed's default of 30 s.
+SCHEDULER_CONNECT_SECONDS = 3
+_ADDRESS = re.compile(r"^(tcp://)?[^:/\s]+:\d+$")
 
 _environment = jinja2.Environment(
     loader=jinja2.FileSystemLoader(str(TEMPLATES)),
@@ -58,8 +65,12 @@ class Table:
 
 class SimulationError(Exception):
     def __init__(self, message: str, deck: Path | None = None):
-        self.deck = deck
+        self.reason, self.deck = message, deck
         super().__init__(f"{message} (deck {deck})" if deck else message)
+
+
+class SchedulerError(SimulationError):
+    """The dask scheduler cannot be reached, or the cluster lost jobs."""
 
 
 @dataclass(frozen=True)
@@ -209,6 +220,33 @@ def _store(path: Path, data: bytes) -> None:
     os.replace(partial, path)
 
 
+def _key(deck: str, osdi: Path | None) -> str:
+    return hashlib.sha256((deck + spiceinit(osdi)).encode()).hexdigest()[:24]
+
+
+def _wider(job: Job) -> str | None:
+    return job.deck(window_scale=2.0) if job.windowed else None
+
+
+def _simulate(job: Job, deck: str, wider: str | None, folder: Path, osdi: Path | None):
+    try:
+        return _execute(deck, folder, osdi, job)
+    except SimulationError:
+        if wider is None:
+            raise
+        return _execute(wider, folder.with_name(folder.name + "-x2"), osdi, job)
+
+
+def _keep(cached: Path, job: Job, figures: dict[str, float], table: np.ndarray | None):
+    cached.parent.mkdir(parents=True, exist_ok=True)
+    if job.table:
+        packed = io.BytesIO()
+        np.savez(packed, table=table, columns=np.array(job.table.columns))
+        _store(cached.with_suffix(".npz"), packed.getvalue())
+    _store(cached, json.dumps(figures).encode())
+    return (figures, table) if job.table else figures
+
+
 def run(job: Job, root: Path, osdi: Path | None):
     """Run one job under root (build/), from the cache when its deck was run before.
 
@@ -217,25 +255,13 @@ def run(job: Job, root: Path, osdi: Path | None):
     """
     root = Path(root)
     deck = job.deck()
-    key = hashlib.sha256((deck + spiceinit(osdi)).encode()).hexdigest()[:24]
+    key = _key(deck, osdi)
     cached = root / "cache" / f"{key}.json"
     found = _from_cache(cached, job)
     if found is not None:
         return found
-    folder = root / "runs" / f"{job.label}-{key[:12]}"
-    try:
-        figures, table = _execute(deck, folder, osdi, job)
-    except SimulationError:
-        if not job.windowed:
-            raise
-        figures, table = _execute(job.deck(window_scale=2.0), folder.with_name(folder.name + "-x2"), osdi, job)
-    cached.parent.mkdir(parents=True, exist_ok=True)
-    if job.table:
-        packed = io.BytesIO()
-        np.savez(packed, table=table, columns=np.array(job.table.columns))
-        _store(cached.with_suffix(".npz"), packed.getvalue())
-    _store(cached, json.dumps(figures).encode())
-    return (figures, table) if job.table else figures
+    figures, table = _simulate(job, deck, _wider(job), root / "runs" / f"{job.label}-{key[:12]}", osdi)
+    return _keep(cached, job, figures, table)
 
 
 def _run_packed(arguments):
@@ -246,15 +272,120 @@ def _run_packed(arguments):
         return error
 
 
+@dataclass(frozen=True)
+class _Failed:
+    """A run that failed on a worker: the reason, the last deck, and each attempt's deck and log."""
+
+    reason: str
+    deck: str
+    files: dict[str, str]
+
+    def error(self, runs: Path) -> SimulationError:
+        for name, text in self.files.items():
+            (runs / name).parent.mkdir(parents=True, exist_ok=True)
+            (runs / name).write_text(text)
+        return SimulationError(self.reason, runs / self.deck)
+
+
+def _run_on_worker(job: Job, deck: str, wider: str | None, folder: str, osdi: Path | None):
+    """One job on a dask worker, in a scratch folder that is removed after the run.
+
+    A failed run's decks and logs go back with the reason, so that the client writes them under
+    its own build/runs/ as a local run would have left them.
+    """
+    with tempfile.TemporaryDirectory(prefix="ubiety-pi-") as scratch:
+        try:
+            return _simulate(job, deck, wider, Path(scratch) / folder, osdi)
+        except SimulationError as error:
+            kept = [path for path in Path(scratch).glob("*/*") if path.name in ("deck.sp", "ngspice.log")]
+            files = {str(path.relative_to(scratch)): path.read_text() for path in kept}
+            return _Failed(error.reason, str(error.deck.relative_to(scratch)), files)
+
+
+_client = None
+
+
+def connect(address: str | None) -> None:
+    """Send the jobs of every later run_all to the dask scheduler at HOST:PORT, or with None to the local pool."""
+    global _client
+    if _client is not None:
+        _client.close()
+        _client = None
+    if address is None:
+        return
+    if not _ADDRESS.match(address):
+        raise SchedulerError(f"scheduler address {address!r} is not HOST:PORT")
+    from distributed import Client
+
+    try:
+        _client = Client(address, timeout=SCHEDULER_CONNECT_SECONDS, set_as_default=False)
+    except OSError as error:
+        raise SchedulerError(f"no dask scheduler answers at {address} within {SCHEDULER_CONNECT_SECONDS} s") from error
+    try:
+        _client.wait_for_workers(1, timeout=SCHEDULER_CONNECT_SECONDS)
+    except TimeoutError as error:
+        connect(None)
+        raise SchedulerError(f"the dask scheduler at {address} has no workers") from error
+
+
+def _run_on_cluster(jobs: list[Job], root: Path, osdi: Path | None, title: str) -> list:
+    """Jobs whose decks are not cached, as one task per deck hash; results are cached here as by run."""
+    from distributed import CancelledError, KilledWorker, as_completed
+    from tqdm import tqdm
+
+    results: list = [None] * len(jobs)
+    waiting: dict[str, list[int]] = {}
+    futures = []
+    for index, job in enumerate(jobs):
+        deck = job.deck()
+        key = _key(deck, osdi)
+        found = _from_cache(root / "cache" / f"{key}.json", job)
+        if found is not None:
+            results[index] = found
+            continue
+        if key not in waiting:
+            # the deck is rendered here, so the parameters stay behind
+            task = (_run_on_worker, replace(job, params={}), deck, _wider(job), f"{job.label}-{key[:12]}", osdi)
+            futures.append(_client.submit(*task, key=f"ngspice-{key}"))
+        waiting.setdefault(key, []).append(index)
+
+    ran = sum(len(indices) for indices in waiting.values())
+    with tqdm(total=len(jobs), initial=len(jobs) - ran, desc=title, leave=False, disable=None) as bar:
+        try:
+            for future, outcome in as_completed(futures, loop=_client.loop, with_results=True):
+                if isinstance(outcome, CancelledError):
+                    raise outcome
+                key = future.key.removeprefix("ngspice-")
+                job = jobs[waiting[key][0]]
+                if isinstance(outcome, _Failed):
+                    outcome = outcome.error(root / "runs")
+                else:
+                    outcome = _keep(root / "cache" / f"{key}.json", job, *outcome)
+                for index in waiting[key]:
+                    results[index] = outcome
+                bar.update(len(waiting[key]))
+        except (OSError, CancelledError, KilledWorker) as error:
+            raise SchedulerError(f"the dask cluster lost jobs of {title}: {' '.join(str(error).split())}") from error
+        finally:
+            for future in futures:
+                future.release()
+    return results
+
+
 def run_all(jobs: list[Job], root: Path, osdi: Path | None, workers: int | None = None, title: str = "ngspice"):
-    """Run jobs on a process pool with one worker per core; raise after all have ended if any failed."""
+    """Run jobs on the cluster if connected, else on a process pool with one worker per core.
+
+    Raises after all jobs have ended if any failed.
+    """
     from tqdm import tqdm
 
     workers = workers or len(os.sched_getaffinity(0))
     packed = [(job, Path(root), Path(osdi) if osdi else None) for job in jobs]
 
     # bars only on a terminal, so that CI logs keep one line per cell
-    if workers == 1 or len(jobs) == 1:
+    if _client is not None:
+        results = _run_on_cluster(jobs, Path(root), Path(osdi) if osdi else None, title)
+    elif workers == 1 or len(jobs) == 1:
         results = [_run_packed(item) for item in tqdm(packed, desc=title, leave=False, disable=None)]
     else:
         with ProcessPoolExecutor(max_workers=workers) as pool:

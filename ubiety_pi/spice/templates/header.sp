@@ -12,7 +12,7 @@
 * leakage of a few pA. Without it no operating point is found with A, B and CI high (gmin and
 * source stepping both fail), and some transients into that state stop on "timestep too small".
 * A shunt takes 0.7 fA at VDD, so the 500 or so nodes of FAx1 add at most 0.2 % to its 200 pA.
-.option rshunt=1e15
+.option rshunt={{ shunt }}
 {{ netlist }}
 vdd vdd 0 {{ vdd }}
 vss vss 0 0

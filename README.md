@@ -325,6 +325,40 @@ committed library on and between grid points, compares them with the kit's table
 own benches as they are added. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands on the pending list.
 
+### Running on other machines
+
+A full `make run` can be spread over several machines with a `dask.distributed` cluster. With
+`--scheduler HOST:PORT`, `characterise` and `drivers` hand their ngspice jobs to the cluster in
+place of the local process pool. The machine that runs the command keeps `build/cache/`. It sends
+only the decks that are not cached, one task per deck, and stores each result as a local run
+would, so the cache and the library are the same as from the local pool. Each task runs in a
+scratch folder of its own on its worker, and the deck and log of a failed run are written to
+`build/runs/` on the command's machine. The lumped-load solves of `drivers` still run locally.
+
+Every worker machine needs the following at the same paths as the command's machine, because each
+deck names its model cards, and its `.spiceinit` the OSDI library, by full path.
+
+| item | why |
+|---|---|
+| The ASAP7 kit under `$PDK_ROOT` | the decks include its model cards and load its OSDI library |
+| `ngspice` on `PATH` | each task runs `ngspice -b` |
+| The project's `.venv`, installed from the same commit | the workers run the runner's own code |
+
+The platform under `$FLOW_HOME` is read only on the command's machine. Start a scheduler on one
+machine and, on each worker machine, one worker process per core with one thread each, so that
+each process runs one ngspice at a time.
+
+```
+.venv/bin/dask scheduler
+.venv/bin/dask worker tcp://HOST:8786 --nworkers 16 --nthreads 1
+make run SCHEDULER=HOST:8786
+```
+
+`--nworkers` is the worker machine's core count. A scheduler that does not answer within 3 s, or
+has no worker within another 3 s, stops the command with a one-line error before any run. The
+tasks of a worker lost during the run go to the other workers, and with none left the command
+waits until one joins. A lost scheduler stops the command.
+
 ### CI budget
 
 CI must end within 60 minutes on two cores. `.ci/run` and `make test` print the time of each
