@@ -6,11 +6,8 @@ BIN := $(VENV)/bin
 CORNERS := tt ss ff
 CELLS := INVx8_ASAP7_75t_SL BUFx4_ASAP7_75t_L AOI22xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_L MAJx2_ASAP7_75t_SL FAx1_ASAP7_75t_R
 SAMPLE := INVx8_ASAP7_75t_SL XOR2xp5_ASAP7_75t_L
-# FAx1_ASAP7_75t_R misses its midpoints at tt and ss, and at ff its transitions that start with
-# A, B and CI high find no operating point; signoff/pending gives the figures
+# FAx1_ASAP7_75t_R misses its midpoints at every corner; signoff/pending gives the figures
 LEAVE_OUT := FAx1_ASAP7_75t_R/tt FAx1_ASAP7_75t_R/ss FAx1_ASAP7_75t_R/ff
-# FAx1_ASAP7_75t_R at ff: its transistor-level references from the all-high state find no operating point
-DRIVERS_LEAVE_OUT := FAx1_ASAP7_75t_R/ff
 # HOST:PORT of a dask scheduler that takes the ngspice jobs of `make run` in place of the local pool
 SCHEDULER ?=
 ON_SCHEDULER := $(if $(SCHEDULER),--scheduler $(SCHEDULER))
@@ -32,7 +29,7 @@ run: $(VENV)/installed
 # drivers/sample/CORNER.json, and reports/drivers.md and the driver rows of signoff/pending
 drivers: $(VENV)/installed
 	$(BIN)/ubiety-pi drivers --cells $(CELLS) --corners $(CORNERS) --out build/drivers \
-		--models drivers --sample $(SAMPLE) --leave-out $(DRIVERS_LEAVE_OUT) $(ON_SCHEDULER)
+		--models drivers --sample $(SAMPLE) $(ON_SCHEDULER)
 	$(MAKE) report-drivers
 	$(BIN)/ubiety-pi pending-drivers drivers signoff/pending --corners $(CORNERS)
 

@@ -51,6 +51,11 @@ and a long window's step could otherwise cross the ramp in two or three steps. I
 is the charge drawn from VDD times VDD, less leakage, and less C VDD^2 of the load on a rising
 output.
 
+Every node of a characterisation deck is shunted to ground through 1e15 Ohm, because some nodes
+of FAx1_ASAP7_75t_R are held only by leakage. At ff that cell takes 5e14 Ohm, since with A, B and
+CI high no operating point is found under 1e15, 2e14 or 1e14 Ohm. The value is set per cell and
+corner (`CELL_SHUNT_OHMS` in `ubiety_pi/characterise/cell.py`), so no other deck changes.
+
 Each library's `default_max_transition` is the largest input transition that it was
 characterised at, the last `index_1` value over its tables, so that `sta` reports a slew beyond
 it instead of extrapolating in silence.
@@ -165,9 +170,7 @@ capacitor. Its error is taken as a share of the bound, 5 % or 2 ps, whichever is
 delay and for slew. Five models are run: the first landing's (the printed law on the output
 stage alone, its gate a straight ramp measured once per slew at the middle load), the chain
 with the printed law, the chain with the smooth law, the chain with the table currents, and
-the table chain with symmetric ties. FAx1_ASAP7_75t_R is not modelled at ff (Makefile
-`DRIVERS_LEAVE_OUT`), because its transistor-level transitions from the all-high state find no
-operating point there.
+the table chain with symmetric ties.
 
 ### Written arcs and the gate
 
@@ -313,7 +316,7 @@ Two commands, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make run` | Characterises the drivers at tt, ss and ff, less those named in the Makefile's `LEAVE_OUT`, and writes `liberty/ubiety_<corner>.lib` and the sample `liberty/sample/ubiety_sample_<corner>.lib`; then models every arc of every driver at every corner, less `DRIVERS_LEAVE_OUT`, writes `drivers/<corner>.json` and `drivers/sample/<corner>.json`, `reports/drivers.md` and the driver rows of `signoff/pending` (`make drivers` does this part alone) |
+| `make run` | Characterises the drivers at tt, ss and ff, less those named in the Makefile's `LEAVE_OUT`, and writes `liberty/ubiety_<corner>.lib` and the sample `liberty/sample/ubiety_sample_<corner>.lib`; then models every arc of every driver at every corner, writes `drivers/<corner>.json` and `drivers/sample/<corner>.json`, `reports/drivers.md` and the driver rows of `signoff/pending` (`make drivers` does this part alone) |
 | `make test` | Runs pytest on every core, rebuilds the CI sample into `build/lib/`, models the sample's arcs at every corner in the table form and compares them with `drivers/sample/`, maps the designs of `tests/cases/mapping/` onto the committed libraries, runs `signoff run signoff/ubiety.toml`, and prints `signoff/pending` with its own check |
 
 Both create `.venv` with the Python packages of `pyproject.toml` on first use. `.ci/run` installs
