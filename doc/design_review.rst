@@ -260,9 +260,9 @@ Findings on the driver models and the solvers
      - medium
      - Each arc's model is the chain of stages from the input pin to the output, integrated as
        one system of node equations.
-     - The lumped-load check of ``make drivers`` at 1d2d9f5 runs the first landing and the chain
-       forms side by side on every arc. ``reports/drivers.md`` gives 1323 of the 1944 points
-       within the bound for the first landing and 1817 for the written chain.
+     - The lumped-load check of ``make drivers`` runs the first landing and the chain forms side
+       by side on every arc. ``reports/drivers.md``, written at 684f380, gives 1527 of the 2268
+       points within the bound for the first landing and 2107 for the written chain.
        ``test_buffer_matches_its_ngspice_deck`` in ``tests/test_driver_chain.py`` and
        ``test_table_chain_matches_its_behavioural_netlist`` in ``tests/test_driver_stages.py``
        hold the chain to its own behavioural ngspice deck.
@@ -374,9 +374,9 @@ Findings on the driver models and the solvers
      - low
      - None to the scheme, since the specification asks for MRTD as printed. The lines report
        puts both solvers side by side with their cells, steps and run times.
-     - ``reports/lines.md`` from the ``lines`` bench at 437dee5 gives the 26-cell MRTD figure
-       above on the paper case, and FDTD at 13 cells in 0.06 s of run time against MRTD's
-       0.32 s. ``test_every_update_row_differentiates_a_straight_profile`` in
+     - ``reports/lines.md`` from the ``lines`` bench at 684f380 gives the 26-cell MRTD figure
+       above on the paper case, and FDTD at 13 cells in 0.29 s of run time against MRTD's
+       1.24 s. ``test_every_update_row_differentiates_a_straight_profile`` in
        ``tests/test_lines.py`` holds the first current row at the printed weights. No test or
        report gives MRTD's order of convergence.
    * - 36
@@ -390,7 +390,7 @@ Findings on the driver models and the solvers
      - The written model takes each stage's current from its own DC sweep as an interpolating
        table, the current-source form. The law is fitted to the same sweep and reported beside
        the table in every comparison, as the paper's driver.
-     - ``reports/drivers.md`` from ``make drivers`` at 1d2d9f5 gives the INVx8_ASAP7_75t_SL
+     - ``reports/drivers.md`` from ``make drivers`` at 684f380 gives the INVx8_ASAP7_75t_SL
        chain 0.30, 0.21 and 0.39 of the bound at tt, ss and ff, with both laws' shares beside
        it. The rows ``invx8_driver_gate`` and ``xor2xp5_driver_gate`` of
        ``signoff/ubiety.toml`` hold the sample's gate points at 1, and
@@ -435,7 +435,7 @@ Cases from the reading of the current-source form
      - The law takes the same lumped-load check as the table, and each cell and corner where it
        misses stands in ``signoff/pending``. The README states the substitution as a deviation.
        Both forms of the law are run once against a behavioural ngspice netlist on both edges.
-     - The law's columns in ``reports/drivers.md`` at 1d2d9f5 give its check.
+     - The law's columns in ``reports/drivers.md`` at 684f380 give its check.
        ``test_pending_rows_name_each_left_out_arc_and_the_law``,
        ``test_law_within_the_bound_gets_no_row`` and
        ``test_committed_pending_rows_follow_the_committed_models`` in

@@ -231,10 +231,12 @@ CI rebuilds the sample at every corner with the table form only and compares it 
 | AC biases along a net's swing | 141 | `baseline.ADMITTANCE_BIASES` |
 | Integration | LSODA with the tables' own slopes as Jacobian, relative tolerance 1e-8 | `chain.respond` |
 
-`ubiety-pi drivers` with the cells and corners of `make drivers` gave the figures below at
-1d2d9f5, from an empty cache in `build/fresh21`, and `reports/drivers.md` gives them per cell,
-corner and arc. Of the 1944 points of the lumped-load check, the table chain keeps 1817 within
-the bound, and 55 of the 108 arcs keep all 18 of theirs and are written.
+`ubiety-pi drivers` with the cells and corners of `make drivers` gave the figures below, and
+`reports/drivers.md` gives them per cell, corner and arc. Five cells at three corners and
+FAx1_ASAP7_75t_R at tt and ss ran from an empty cache at 1d2d9f5, FAx1_ASAP7_75t_R at ff on the
+tree committed as e7ca998, and the committed files were written from those runs' caches at
+684f380. Of the 2268 points of the lumped-load check, the table chain keeps 2107 within the bound,
+and 58 of the 126 arcs keep all 18 of theirs and are written.
 
 | cell | written at tt | at ss | at ff | worst gate share |
 |---|---|---|---|---|
@@ -243,7 +245,7 @@ the bound, and 55 of the 108 arcs keep all 18 of theirs and are written.
 | AOI22xp5_ASAP7_75t_R | 4 of 12 | 6 of 12 | 6 of 12 | 0.89 |
 | XOR2xp5_ASAP7_75t_L | 4 of 4 | 4 of 4 | 3 of 4 | 0.73 |
 | MAJx2_ASAP7_75t_SL | 6 of 6 | 6 of 6 | 6 of 6 | 0.65 |
-| FAx1_ASAP7_75t_R | 3 of 18 | 1 of 18 | not modelled | 0.93 |
+| FAx1_ASAP7_75t_R | 3 of 18 | 1 of 18 | 3 of 18 | 0.93 |
 
 Every written arc meets the bound at its eight gate points, and a test holds the committed files
 to that. Every miss of the choice points but one is at the smallest load of the kit's grid. We
@@ -256,18 +258,19 @@ with its figures.
 
 | model | points within |
 |---|---|
-| First landing: printed law, output stage only, measured gate ramp | 1323 |
-| Chain, printed law | 1422 |
-| Chain, smooth law | 1549 |
-| Chain, table currents, symmetric ties | 1701 |
-| Chain, table currents, ties from both sides (written) | 1817 |
+| First landing: printed law, output stage only, measured gate ramp | 1527 |
+| Chain, printed law | 1637 |
+| Chain, smooth law | 1793 |
+| Chain, table currents, symmetric ties | 1957 |
+| Chain, table currents, ties from both sides (written) | 2107 |
 
 The law keeps every point of a cell within the bound only once, the printed form on
 BUFx4_ASAP7_75t_L at tt. Its misses stand in `signoff/pending` per cell and corner and gate
 nothing, since no model we write uses the law.
 
-The run took 38.4 minutes of wall time and 175 core-minutes on six cores. FAx1_ASAP7_75t_R took
-96 of them.
+The empty-cache run took 38.4 minutes of wall time and 175 core-minutes on six cores, 96 of them
+for FAx1_ASAP7_75t_R. FAx1_ASAP7_75t_R at ff took 55 core-minutes more, and writing the committed
+files from the caches 33.
 
 ## Coupled lines
 
@@ -365,20 +368,23 @@ waits until one joins. A lost scheduler stops the command.
 ### CI budget
 
 CI must end within 60 minutes on two cores. `.ci/run` and `make test` print the time of each
-stage. The figures below were measured on two cores, each in the run named beside it.
+stage. The figures below were measured in CI on a clean clone of ec84a6f on two cores, which took
+34 minutes in all.
 
-| stage | time | run |
-|---|---|---|
-| pytest, two workers | 5.3 minutes | `pytest -n auto --dist loadfile` at b4e2e27 |
-| Sample rebuild | 18.0 minutes | CI on a clean clone of 3f5ab63 |
-| Driver sample, table form, three corners | 8.1 minutes, 12.3 core-minutes | `ubiety-pi drivers --forms table` from an empty cache at 1d2d9f5 |
-| Mapping | 5 s | CI on a clean clone of 3f5ab63 |
-| `signoff run` | 6.8 minutes | CI on a clean clone of 3f5ab63, before the gate benches |
-| `gate_invx8`, each corner | 6 core-seconds | `signoff run --only spec` at b4e2e27 |
-| `gate_xor2xp5`, each corner | 17 core-seconds | as above |
+| stage | time |
+|---|---|
+| Python packages | 68 s |
+| pytest, two workers | 5.2 minutes |
+| Sample rebuild | 16.0 minutes |
+| Driver sample, table form, three corners, and its comparison | 5.3 minutes |
+| Mapping | 4 s |
+| `signoff run` | 6.0 minutes |
 
-The driver stage ran every form at 3f5ab63 and took 10.4 minutes. The gate benches add about 70
-core-seconds to `signoff run` over the three corners.
+The gate benches take about 6 core-seconds a corner for `gate_invx8` and 17 for `gate_xor2xp5`,
+about 70 core-seconds in all (`signoff run --only spec` on two cores). The driver stage finds the
+grid points of its references in the cache that the sample rebuild leaves, and from an empty cache
+it took 8.1 minutes and 12.3 core-minutes. The scheduler test came after ec84a6f, and alone it
+took 82 to 183 s on two cores, depending on the machine's other load.
 
 ## The Liberty sample
 

@@ -12,7 +12,7 @@ An arc is written when every one of its points in the table form is within the b
 | table | chain | table | matrix as measured from both sides |
 | symmetric ties | chain | table | each tie as measured with the later net ramped |
 
-Modelled by `ubiety-pi drivers --cells INVx8_ASAP7_75t_SL BUFx4_ASAP7_75t_L AOI22xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_L MAJx2_ASAP7_75t_SL FAx1_ASAP7_75t_R --corners tt ss ff --build build/fresh21 --out build/fresh21/drivers --models build/fresh21/models --sample INVx8_ASAP7_75t_SL XOR2xp5_ASAP7_75t_L --leave-out FAx1_ASAP7_75t_R/ff` at commit 1d2d9f5 in 38.4 minutes of wall time and 175.2 core minutes, and written by `ubiety-pi report-drivers`.
+Modelled by `ubiety-pi drivers --cells INVx8_ASAP7_75t_SL BUFx4_ASAP7_75t_L AOI22xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_L MAJx2_ASAP7_75t_SL FAx1_ASAP7_75t_R --corners tt ss ff --build build/fresh21 --out build/drivers --models drivers --sample INVx8_ASAP7_75t_SL XOR2xp5_ASAP7_75t_L` at commit 684f380 in 12.5 minutes of wall time and 32.6 core minutes, and written by `ubiety-pi report-drivers`.
 
 ## Summary
 
@@ -37,6 +37,7 @@ Each worst share is taken over every modelled arc of the cell and every point of
 | AOI22xp5_ASAP7_75t_R | ff | 12 | 0 | 6/12 | 7.29 | 164/216 | 4.60 | 156/216 | 2.10 | 186/216 | 1.55 | 209/216 | A2->Y A1=1 B2=0 B1=0, fall input, 320 ps, 0.36 fF | 0.70 | A2->Y A1=1 B2=0 B1=1, fall input, 113.137 ps, 1.01823 fF |
 | XOR2xp5_ASAP7_75t_L | ff | 4 | 0 | 3/4 | 3.93 | 48/72 | 4.16 | 54/72 | 2.80 | 57/72 | 1.06 | 71/72 | B->Y A=0, rise input, 320 ps, 2.88 fF | 0.45 | B->Y A=1, fall input, 14.1421 ps, 1.01823 fF |
 | MAJx2_ASAP7_75t_SL | ff | 6 | 0 | 6/6 | 6.57 | 83/108 | 3.13 | 85/108 | 2.18 | 87/108 | 0.83 | 108/108 | C->Y A=1 B=0, rise input, 320 ps, 1.44 fF | 0.52 | B->Y A=0 C=1, fall input, 113.137 ps, 4.07294 fF |
+| FAx1_ASAP7_75t_R | ff | 18 | 0 | 3/18 | 6.87 | 204/324 | 6.68 | 215/324 | 5.09 | 244/324 | 5.27 | 290/324 | CI->SN A=1 B=0, fall input, 5 ps, 0.72 fF | 0.77 | A->SN B=0 CI=1, rise input, 113.137 ps, 2.03647 fF |
 
 ## Written and left-out arcs
 
@@ -97,6 +98,21 @@ The arcs below are left out, each with the table-form point that sets its worst 
 | AOI22xp5_ASAP7_75t_R | ff | B2->Y A1=0 A2=1 B1=1 | 1.03 | slew 48.41 ps against 46.05 ps, fall input at 320 ps into 0.36 fF |
 | AOI22xp5_ASAP7_75t_R | ff | B1->Y A1=0 A2=1 B2=1 | 1.40 | delay 39.82 ps against 42.82 ps, fall input at 320 ps into 0.36 fF |
 | XOR2xp5_ASAP7_75t_L | ff | B->Y A=0 | 1.06 | slew 38.37 ps against 36.24 ps, rise input at 320 ps into 2.88 fF |
+| FAx1_ASAP7_75t_R | ff | B->CON A=0 CI=1 | 1.72 | delay 35.21 ps against 31.76 ps, rise input at 320 ps into 0.72 fF |
+| FAx1_ASAP7_75t_R | ff | B->CON A=1 CI=0 | 2.21 | delay 49.02 ps against 44.14 ps, fall input at 320 ps into 0.72 fF |
+| FAx1_ASAP7_75t_R | ff | CI->CON A=0 B=1 | 1.68 | delay 43.49 ps against 40.12 ps, rise input at 320 ps into 0.72 fF |
+| FAx1_ASAP7_75t_R | ff | CI->CON A=1 B=0 | 1.54 | delay 56.22 ps against 52.20 ps, fall input at 320 ps into 0.72 fF |
+| FAx1_ASAP7_75t_R | ff | A->SN B=0 CI=0 | 1.36 | slew 18.50 ps against 15.78 ps, rise input at 40 ps into 0.72 fF |
+| FAx1_ASAP7_75t_R | ff | A->SN B=1 CI=0 | 1.09 | delay 21.04 ps against 18.86 ps, rise input at 5 ps into 0.72 fF |
+| FAx1_ASAP7_75t_R | ff | A->SN B=1 CI=1 | 1.45 | slew 21.75 ps against 18.86 ps, fall input at 40 ps into 0.72 fF |
+| FAx1_ASAP7_75t_R | ff | B->SN A=0 CI=0 | 1.61 | slew 30.51 ps against 27.29 ps, fall input at 40 ps into 0.72 fF |
+| FAx1_ASAP7_75t_R | ff | B->SN A=0 CI=1 | 1.05 | delay 40.74 ps against 38.64 ps, rise input at 320 ps into 0.72 fF |
+| FAx1_ASAP7_75t_R | ff | B->SN A=1 CI=0 | 1.70 | delay 52.83 ps against 48.68 ps, fall input at 320 ps into 0.72 fF |
+| FAx1_ASAP7_75t_R | ff | B->SN A=1 CI=1 | 1.10 | delay 17.84 ps against 20.05 ps, fall input at 40 ps into 0.72 fF |
+| FAx1_ASAP7_75t_R | ff | CI->SN A=0 B=0 | 1.71 | delay 27.24 ps against 23.83 ps, rise input at 320 ps into 0.72 fF |
+| FAx1_ASAP7_75t_R | ff | CI->SN A=0 B=1 | 4.44 | slew 18.47 ps against 27.34 ps, rise input at 5 ps into 0.72 fF |
+| FAx1_ASAP7_75t_R | ff | CI->SN A=1 B=0 | 5.27 | slew 15.46 ps against 26.00 ps, fall input at 5 ps into 0.72 fF |
+| FAx1_ASAP7_75t_R | ff | CI->SN A=1 B=1 | 2.07 | delay 39.55 ps against 35.40 ps, fall input at 320 ps into 0.72 fF |
 
 ## Stage tables
 
@@ -121,6 +137,7 @@ The interpolation error is the worst error of a committed table on the grid line
 | AOI22xp5_ASAP7_75t_R | ff | 12 | 15 to 18 | 27 to 30 | 0.096 | 12.5 | 11.3 | 11.2 | 10.4 |
 | XOR2xp5_ASAP7_75t_L | ff | 8 | 16 to 20 | 24 to 37 | 0.098 | 10.7 | 10.0 | 12.2 | 11.3 |
 | MAJx2_ASAP7_75t_SL | ff | 12 | 16 to 20 | 24 to 30 | 0.099 | 10.0 | 9.8 | 10.6 | 11.0 |
+| FAx1_ASAP7_75t_R | ff | 24 | 16 to 27 | 24 to 33 | 0.099 | 12.1 | 11.2 | 12.8 | 14.3 |
 
 ## Arcs
 
@@ -248,6 +265,24 @@ The chain runs from the input pin through the output net of each stage. A net th
 | MAJx2_ASAP7_75t_SL | B->Y A=1 C=0 | B -> 6 -> Y | 5.76 | 2.59 | 1.79 | 0.36 | 0.67 | written | 0.38 | 1.39 |
 | MAJx2_ASAP7_75t_SL | C->Y A=0 B=1 | C -> 6 -> Y | 5.99 | 3.05 | 2.18 | 0.78 | 1.03 | written | 0.49 | 0.29 |
 | MAJx2_ASAP7_75t_SL | C->Y A=1 B=0 | C -> 6 -> Y | 5.87 | 3.13 | 2.13 | 0.83 | 1.09 | written | 0.52 | 0.90 |
+| FAx1_ASAP7_75t_R | A->CON B=0 CI=1 | A -> CON | 4.58 | 3.75 | 1.22 | 0.80 | 1.39 | written | 0.56 | 0.89 |
+| FAx1_ASAP7_75t_R | A->CON B=1 CI=0 | A -> CON | 4.66 | 3.65 | 1.20 | 0.62 | 1.08 | written | 0.74 | 3.10 |
+| FAx1_ASAP7_75t_R | B->CON A=0 CI=1 | B -> CON | 3.92 | 2.27 | 1.05 | 1.72 | 1.48 | left out | left out | 1.21 |
+| FAx1_ASAP7_75t_R | B->CON A=1 CI=0 | B -> CON | 3.02 | 2.07 | 1.83 | 2.21 | 2.01 | left out | left out | 4.28 |
+| FAx1_ASAP7_75t_R | CI->CON A=0 B=1 | CI -> CON | 1.21 | 1.20 | 1.78 | 1.68 | 1.08 | left out | left out | 2.02 |
+| FAx1_ASAP7_75t_R | CI->CON A=1 B=0 | CI -> CON | 0.93 | 1.29 | 1.61 | 1.54 | 1.02 | left out | left out | 2.51 |
+| FAx1_ASAP7_75t_R | A->SN B=0 CI=0 | A -> SN | 5.09 | 5.25 | 2.28 | 1.36 | 1.67 | left out | left out | 2.45 |
+| FAx1_ASAP7_75t_R | A->SN B=0 CI=1 | A -> CON -> SN (stage SN holds A) | 1.47 | 3.66 | 1.10 | 0.77 | 1.13 | written | 0.77 | 2.79 |
+| FAx1_ASAP7_75t_R | A->SN B=1 CI=0 | A -> CON -> SN (stage SN holds A) | 2.02 | 2.98 | 1.29 | 1.09 | 1.08 | left out | left out | 5.25 |
+| FAx1_ASAP7_75t_R | A->SN B=1 CI=1 | A -> SN | 4.48 | 4.68 | 2.01 | 1.45 | 1.39 | left out | left out | 1.62 |
+| FAx1_ASAP7_75t_R | B->SN A=0 CI=0 | B -> SN | 5.05 | 6.68 | 3.13 | 1.61 | 1.63 | left out | left out | 4.16 |
+| FAx1_ASAP7_75t_R | B->SN A=0 CI=1 | B -> CON -> SN (stage SN holds B) | 1.17 | 2.38 | 0.89 | 1.05 | 0.79 | left out | left out | 2.14 |
+| FAx1_ASAP7_75t_R | B->SN A=1 CI=0 | B -> CON -> SN (stage SN holds B) | 1.42 | 1.56 | 1.58 | 1.70 | 1.53 | left out | left out | 4.12 |
+| FAx1_ASAP7_75t_R | B->SN A=1 CI=1 | B -> SN | 5.11 | 4.85 | 2.85 | 1.10 | 1.73 | left out | left out | 0.72 |
+| FAx1_ASAP7_75t_R | CI->SN A=0 B=0 | CI -> SN | 4.55 | 2.89 | 2.16 | 1.71 | 1.43 | left out | left out | 0.45 |
+| FAx1_ASAP7_75t_R | CI->SN A=0 B=1 | CI -> CON -> SN (stage SN holds CI) | 6.87 | 4.29 | 4.24 | 4.44 | 4.42 | left out | left out | 2.94 |
+| FAx1_ASAP7_75t_R | CI->SN A=1 B=0 | CI -> CON -> SN (stage SN holds CI) | 6.27 | 5.11 | 5.09 | 5.27 | 1.96 | left out | left out | 2.04 |
+| FAx1_ASAP7_75t_R | CI->SN A=1 B=1 | CI -> SN | 4.29 | 3.36 | 2.11 | 2.07 | 1.89 | left out | left out | 4.30 |
 
 ## Ties between nets
 
@@ -272,6 +307,7 @@ The table model takes each tie as measured from both sides, so the charge into o
 | AOI22xp5_ASAP7_75t_R | ff | 1.55 | 209/216 | 1.54 | 206/216 |
 | XOR2xp5_ASAP7_75t_L | ff | 1.06 | 71/72 | 1.06 | 71/72 |
 | MAJx2_ASAP7_75t_SL | ff | 0.83 | 108/108 | 1.09 | 104/108 |
+| FAx1_ASAP7_75t_R | ff | 5.27 | 290/324 | 4.42 | 256/324 |
 
 ## Rejected arcs
 
@@ -279,4 +315,4 @@ No arc was rejected.
 
 ## Left out
 
-Left out of the run: FAx1_ASAP7_75t_R at ff.
+No cell was left out of the run.

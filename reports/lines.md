@@ -1,6 +1,6 @@
 # Coupled lines against the ngspice ladder
 
-Made by `python -m ubiety_pi.benches.lines`, which `signoff run signoff/ubiety.toml` runs, and `make report-lines` at commit 437dee5.
+Made by `python -m ubiety_pi.benches.lines`, which `signoff run signoff/ubiety.toml` runs, and `make report-lines` at commit 684f380.
 
 Each bus case is a pair of equal coupled lines with a linear driver and a load on each line. FDTD, and MRTD on the Daubechies D4 stencil, solve both lines in time, and ngspice solves a ladder of symmetric pi segments whose count is doubled until its far-end waveforms settle. Each solver is held to the converged ladder within 10 mV on the far-end waveform of both lines in every switching mode.
 
@@ -36,35 +36,35 @@ The worst error is the largest far-end difference from the ladder over both line
 
 | case | solver | cells | time step (fs) | steps | run time (s) | worst error (mV) | line | mode | at (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| paper | FDTD | 13 | 1184.67 | 1706 | 0.06 | 0.669 | aggressor | in-phase | 27.61 |
-| paper | MRTD | 26 | 390.07 | 5179 | 0.32 | 1.469 | victim | in-phase | 45.79 |
-| m2_1mm | FDTD | 13 | 542.04 | 35975 | 0.89 | 0.843 | victim | out-phase | 1215.50 |
-| m2_1mm | MRTD | 26 | 178.48 | 109259 | 3.07 | 2.272 | victim | out-phase | 5219.50 |
-| m2_200um | FDTD | 13 | 108.41 | 9170 | 0.23 | 0.630 | aggressor | out-phase | 78.86 |
-| m2_200um | MRTD | 26 | 35.69 | 27848 | 0.76 | 1.997 | aggressor | out-phase | 280.97 |
-| m2_20um | FDTD | 13 | 10.84 | 6257 | 0.21 | 0.065 | aggressor | out-phase | 31.44 |
-| m2_20um | MRTD | 13 | 7.14 | 9502 | 0.34 | 1.694 | aggressor | out-phase | 32.45 |
+| paper | FDTD | 13 | 1184.67 | 1706 | 0.29 | 0.669 | aggressor | in-phase | 27.61 |
+| paper | MRTD | 26 | 390.07 | 5179 | 1.24 | 1.469 | victim | in-phase | 45.79 |
+| m2_1mm | FDTD | 13 | 542.04 | 35975 | 5.53 | 0.843 | victim | out-phase | 1215.50 |
+| m2_1mm | MRTD | 26 | 178.48 | 109259 | 17.33 | 2.272 | victim | out-phase | 5219.50 |
+| m2_200um | FDTD | 13 | 108.41 | 9170 | 1.09 | 0.630 | aggressor | out-phase | 78.86 |
+| m2_200um | MRTD | 26 | 35.69 | 27848 | 3.90 | 1.997 | aggressor | out-phase | 280.97 |
+| m2_20um | FDTD | 13 | 10.84 | 6257 | 0.87 | 0.065 | aggressor | out-phase | 31.44 |
+| m2_20um | MRTD | 13 | 7.14 | 9502 | 1.58 | 1.694 | aggressor | out-phase | 32.45 |
 
 ## Victim figures
 
-The peak time runs from the aggressor's source 50 % crossing, and each delay from the victim's source 50 % crossing to its far end's. Each solver's value is followed by its difference from the ladder.
+The peak is the vertex of the parabola through the extremal sample and its two neighbours, and its time runs from the aggressor's source 50 % crossing. Each delay runs from the victim's source 50 % crossing to its far end's. Each solver's value is followed by its difference from the ladder.
 
 | case | figure | ladder | FDTD | FDTD − ladder | MRTD | MRTD − ladder |
 |---|---|---|---|---|---|---|
 | paper | functional peak (mV) | 292.614 | 292.660 | +0.046 | 292.547 | -0.067 |
-| paper | functional peak time (ps) | 171.90 | 171.92 | +0.02 | 171.13 | -0.77 |
+| paper | functional peak time (ps) | 171.75 | 171.73 | -0.02 | 171.18 | -0.58 |
 | paper | in-phase delay (ps) | 55.92 | 55.92 | +0.00 | 55.73 | -0.19 |
 | paper | out-phase delay (ps) | 477.16 | 477.20 | +0.04 | 475.41 | -1.75 |
 | m2_1mm | functional peak (mV) | 142.125 | 141.962 | -0.163 | 142.085 | -0.041 |
-| m2_1mm | functional peak time (ps) | 3308.00 | 3311.41 | +3.41 | 3283.59 | -24.41 |
+| m2_1mm | functional peak time (ps) | 3306.14 | 3311.41 | +5.27 | 3283.59 | -22.55 |
 | m2_1mm | in-phase delay (ps) | 1993.14 | 1992.95 | -0.19 | 1979.70 | -13.44 |
 | m2_1mm | out-phase delay (ps) | 4907.13 | 4906.70 | -0.43 | 4873.15 | -33.98 |
 | m2_200um | functional peak (mV) | 116.907 | 116.809 | -0.098 | 116.814 | -0.093 |
-| m2_200um | functional peak time (ps) | 176.48 | 176.76 | +0.28 | 175.53 | -0.95 |
+| m2_200um | functional peak time (ps) | 176.58 | 176.81 | +0.22 | 175.55 | -1.04 |
 | m2_200um | in-phase delay (ps) | 115.03 | 115.02 | -0.01 | 114.39 | -0.65 |
 | m2_200um | out-phase delay (ps) | 242.85 | 242.83 | -0.02 | 241.36 | -1.49 |
 | m2_20um | functional peak (mV) | 37.302 | 37.289 | -0.013 | 37.091 | -0.211 |
-| m2_20um | functional peak time (ps) | 11.98 | 11.89 | -0.09 | 11.86 | -0.12 |
+| m2_20um | functional peak time (ps) | 11.97 | 11.89 | -0.08 | 11.86 | -0.11 |
 | m2_20um | in-phase delay (ps) | 8.12 | 8.12 | +0.00 | 8.08 | -0.04 |
 | m2_20um | out-phase delay (ps) | 10.49 | 10.49 | +0.00 | 10.43 | -0.06 |
 
@@ -75,7 +75,7 @@ The exact modal solution of the paper case, from its even and odd modes, is with
 | figure | ladder | modal | modal − ladder |
 |---|---|---|---|
 | functional peak (mV) | 292.614 | 292.609 | -0.006 |
-| functional peak time (ps) | 171.90 | 171.90 | +0.00 |
+| functional peak time (ps) | 171.75 | 171.75 | +0.00 |
 | in-phase delay (ps) | 55.92 | 55.92 | +0.00 |
 | out-phase delay (ps) | 477.16 | 477.16 | +0.00 |
 
