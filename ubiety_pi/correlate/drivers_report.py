@@ -12,7 +12,7 @@ from pathlib import Path
 
 from ..characterise.logic import side_label
 from ..characterise.tables import BOUND_PERCENT, BOUND_PS
-from ..drivers.gate import FIGURES, LEFT_OUT, WRITTEN, WRITTEN_FORM, describe
+from ..drivers.gate import FIGURES, LEFT_OUT, WRITTEN, WRITTEN_FORM, describe, point_share
 from ..drivers.table import LIMIT_SHARE
 from ..provenance import described
 from .lines_report import fixed
@@ -127,12 +127,8 @@ def worst(values, digits: int) -> str:
     return fixed(max(values, key=abs), digits) if values else "none"
 
 
-def share(point: dict) -> float:
-    return max(point["delay_share"], point["transition_share"])
-
-
 def within(points: list[dict]) -> str:
-    return f"{sum(share(point) <= 1.0 for point in points)}/{len(points)}"
+    return f"{sum(point_share(point) <= 1.0 for point in points)}/{len(points)}"
 
 
 def ac_difference(arc: dict) -> float:
@@ -176,10 +172,10 @@ def summary_row(record: dict) -> str:
             cells += [NOT_RUN, NOT_RUN]
             continue
         points = [point for arc in arcs for point in arc["lumped"].get(model, [])]
-        cells += [worst((share(point) for point in points), 2), within(points)]
+        cells += [worst((point_share(point) for point in points), 2), within(points)]
 
     # the point that sets the written form's worst
-    ranked = [(share(point), arc, point) for arc in arcs for point in arc["lumped"][WRITTEN_FORM]]
+    ranked = [(point_share(point), arc, point) for arc in arcs for point in arc["lumped"][WRITTEN_FORM]]
     set_by = ""
     if ranked:
         _, arc, point = max(ranked, key=lambda entry: entry[0])
@@ -219,7 +215,7 @@ def model_worst(record: dict, arc: dict, model: str) -> str:
         return NOT_RUN
     if model not in arc["lumped"]:
         return "rejected"
-    return worst((share(point) for point in arc["lumped"][model]), 2)
+    return worst((point_share(point) for point in arc["lumped"][model]), 2)
 
 
 def arc_row(record: dict, arc: dict) -> str:
@@ -235,7 +231,7 @@ def tie_row(record: dict) -> str:
             cells += [NOT_RUN, NOT_RUN]
             continue
         points = [point for arc in record["arcs"] for point in arc["lumped"][model]]
-        cells += [worst((share(point) for point in points), 2), within(points)]
+        cells += [worst((point_share(point) for point in points), 2), within(points)]
     return row(cells)
 
 
