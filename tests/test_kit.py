@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ubiety_pi.kit import Kit, KitError, parse_liberty_file
+from ubiety_pi.kit import Kit, KitError, parse_cell_library, parse_liberty_file
 
 CASES = Path(__file__).parent / "cases"
 CELLS = ("INVx8_ASAP7_75t_SL", "BUFx4_ASAP7_75t_L")
@@ -99,7 +99,7 @@ def test_garbled_platform_liberty_fails(tmp_path):
     shutil.copy(CASES / "liberty" / "garbled.lib", folder / "asap7sc7p5t_INVBUF_SLVT_TT_nldm_garbled.lib")
     kit = Kit(pdk_root=os.environ.get("PDK_ROOT"), flow_home=str(tmp_path))
 
-    with pytest.raises(KitError, match="not a readable Liberty"):
+    with pytest.raises(KitError, match="the group of cell INVx8_ASAP7_75t_SL is not closed"):
         kit.conventions("INVx8_ASAP7_75t_SL", "tt")
 
 
@@ -155,3 +155,19 @@ def test_named_folders_need_no_variables(tmp_path, monkeypatch):
 
     assert kit.pdk == tmp_path / "asap7"
     assert kit.platform == tmp_path / "platforms" / "asap7"
+
+
+def test_a_cell_read_alone_reads_as_in_the_whole_library(kit):
+    path = kit.liberty_path("INVx8_ASAP7_75t_SL", "tt")
+    whole, alone = parse_liberty_file(path), parse_cell_library(path, "INVx8_ASAP7_75t_SL")
+
+    for name in ("time_unit", "nom_voltage", "nom_temperature", "slew_upper_threshold_pct_rise", "capacitive_load_unit"):
+        assert str(alone.get(name)) == str(whole.get(name))
+    assert str(alone.get_group("cell", "INVx8_ASAP7_75t_SL")) == str(whole.get_group("cell", "INVx8_ASAP7_75t_SL"))
+    assert len(alone.get_groups("cell")) == 1
+
+
+def test_a_cell_not_in_the_library_is_refused(kit):
+    path = kit.liberty_path("INVx8_ASAP7_75t_SL", "tt")
+    with pytest.raises(KitError, match="cell INVx9_ASAP7_75t_SL is not in the library"):
+        parse_cell_library(path, "INVx9_ASAP7_75t_SL")

@@ -181,6 +181,27 @@ def test_garbled_setrc_fails(tmp_path, kit, old, new, message):
         copy.layer_rc("M2")
 
 
+def test_via_resistance_from_setrc_line(kit):
+    assert "set_layer_rc -via V1 -resistance 1.72E-02" in kit.setrc_path.read_text()
+    assert kit.via_resistance("V1") == pytest.approx(17.2, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("-via V1 -resistance 1.72E-02", "-via V1 -resistance 1.72E-O2", "cannot be read"),
+        ("-via V1 -resistance 1.72E-02", "-via V1 -resistance 0", "one positive resistance"),
+        ("-via V1 -resistance 1.72E-02", "-via V9 -resistance 1.72E-02", "no set_layer_rc -via V1"),
+        ("set_layer_rc -via V1 -resistance 1.72E-02", "set_layer_rc -via V2 -resistance 1.72E-02", "V2 is set twice"),
+    ],
+)
+def test_garbled_via_fails(tmp_path, kit, old, new, message):
+    copy = platform_copy(tmp_path, kit, edited(kit.setrc_path.read_text(), old, new), kit.rules_path.read_text())
+
+    with pytest.raises(KitError, match=message):
+        copy.via_resistance("V1")
+
+
 def test_missing_setrc_fails(tmp_path, kit):
     copy = platform_copy(tmp_path, kit, None, kit.rules_path.read_text())
 

@@ -125,6 +125,41 @@ def parse_liberty_file(path: Path):
         raise KitError(f"{path}: not a readable Liberty file ({error})") from error
 
 
+_CELL_START = re.compile(r"^\s*cell\s*\(", re.MULTILINE)
+
+
+@functools.lru_cache(maxsize=None)
+def parse_cell_library(path: Path, cell: str):
+    """The library's header and the one cell's group, parsed alone.
+
+    A platform Liberty holds every cell of a kind, and liberty-parser takes tens of seconds over
+    the largest (31 s for the one holding AOI22xp5_ASAP7_75t_R at ff). The header, up to the first
+    cell, keeps every unit, threshold and template, so the cut library reads as the whole one does.
+    """
+    text = _read_text(path)
+    first = _CELL_START.search(text)
+    found = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)\s*\{{", text, re.MULTILINE)
+    if first is None or found is None:
+        raise KitError(f"{path}: cell {cell} is not in the library")
+    depth, end = 0, None
+    for index in range(found.end() - 1, len(text)):
+        if text[index] == "{":
+            depth += 1
+        elif text[index] == "}":
+            depth -= 1
+            if depth == 0:
+                end = index + 1
+                break
+    if end is None:
+        raise KitError(f"{path}: the group of cell {cell} is not closed")
+    from liberty.parser import parse_liberty
+
+    try:
+        return parse_liberty(text[: first.start()] + text[found.start() : end] + "\n}\n")
+    except Exception as error:
+        raise KitError(f"{path}: not a readable Liberty file ({error})") from error
+
+
 def _number(group, name: str, path: Path) -> float:
     value = group.get(name)
     if value is None:
@@ -198,7 +233,7 @@ class Kit:
 
     def corner(self, name: str, cell: str = "INVx1_ASAP7_75t_R") -> Corner:
         path = self.liberty_path(cell, name)
-        library = parse_liberty_file(path)
+        library = parse_cell_library(path, cell)
         return Corner(
             name=name,
             vdd=_number(library, "nom_voltage", path),
@@ -208,7 +243,7 @@ class Kit:
 
     def conventions(self, cell: str, corner: str) -> Conventions:
         path = self.liberty_path(cell, corner)
-        library = parse_liberty_file(path)
+        library = parse_cell_library(path, cell)
         load = library.get("capacitive_load_unit")
         if not load or len(load) != 2:
             raise KitError(f"{path}: capacitive_load_unit is missing")
@@ -238,7 +273,7 @@ class Kit:
 
     def cell_group(self, cell: str, corner: str):
         path = self.liberty_path(cell, corner)
-        library = parse_liberty_file(path)
+        library = parse_cell_library(path, cell)
         try:
             return library.get_group("cell", cell)
         except Exception as error:
@@ -321,6 +356,14 @@ class Kit:
             capacitance=capacitance * units.capacitance_scale / MICRON,
         )
 
+    def via_resistance(self, via: str) -> float:
+        """Resistance of one cut of a via layer in Ohm, from the platform's setRC.tcl in the Liberty's unit."""
+        path = self.setrc_path
+        values = _set_via_rc(path)
+        if via not in values:
+            raise KitError(f"{path}: no set_layer_rc -via {via}")
+        return values[via] * self.conventions(UNITS_CELL, "tt").resistance_scale
+
     def coupling(self, layer: str, width_um: float, spacing_um: float) -> WireCapacitance:
         """Per-metre ground and coupling capacitance of a line beside one neighbour, from the OpenRCX rules.
 
@@ -375,6 +418,29 @@ def _routing_level(layer: str) -> int:
     if layer not in ROUTING_LAYERS:
         raise KitError(f"layer {layer!r} is not a routing layer; known layers: {', '.join(ROUTING_LAYERS)}")
     return int(layer[1:])
+
+
+@functools.lru_cache(maxsize=None)
+def _set_via_rc(path: Path) -> dict[str, float]:
+    """Via layer to the resistance of one cut, in the Liberty's resistance unit, from set_layer_rc -via lines."""
+    found: dict[str, float] = {}
+    for number, line in enumerate(_read_text(path).splitlines(), 1):
+        words = line.split()
+        if not words or words[0] != "set_layer_rc" or "-via" not in words:
+            continue
+        options = dict(zip(words[1::2], words[2::2]))
+        try:
+            via, resistance = options["-via"], float(options["-resistance"])
+        except (KeyError, ValueError):
+            raise KitError(f"{path}:{number}: set_layer_rc line {line.strip()!r} cannot be read") from None
+        if len(words) % 2 == 0 or not (np.isfinite(resistance) and resistance > 0):
+            raise KitError(f"{path}:{number}: via {via} needs one positive resistance")
+        if via in found:
+            raise KitError(f"{path}:{number}: via {via} is set twice")
+        found[via] = resistance
+    if not found:
+        raise KitError(f"{path}: no set_layer_rc -via lines")
+    return found
 
 
 @functools.lru_cache(maxsize=None)
