@@ -12,7 +12,7 @@ LEAVE_OUT := FAx1_ASAP7_75t_R/tt FAx1_ASAP7_75t_R/ss FAx1_ASAP7_75t_R/ff
 SCHEDULER ?=
 ON_SCHEDULER := $(if $(SCHEDULER),--scheduler $(SCHEDULER))
 
-.PHONY: run drivers test report report-lines report-drivers
+.PHONY: run drivers xtalk test report report-lines report-drivers report-xtalk
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -24,6 +24,7 @@ run: $(VENV)/installed
 		--library liberty/ubiety --sample $(SAMPLE) --sample-library liberty/sample/ubiety_sample \
 		--leave-out $(LEAVE_OUT) $(ON_SCHEDULER)
 	$(MAKE) drivers
+	$(MAKE) xtalk
 
 # chain models of every arc at every corner, the committed drivers/CORNER.json and
 # drivers/sample/CORNER.json, and reports/drivers.md and the driver rows of signoff/pending
@@ -32,6 +33,12 @@ drivers: $(VENV)/installed
 		--models drivers --sample $(SAMPLE) $(ON_SCHEDULER)
 	$(MAKE) report-drivers
 	$(BIN)/ubiety-pi pending-drivers drivers signoff/pending --corners $(CORNERS)
+
+# the xtalk bench's cases at every corner on our own header, with MRTD on the fitted laws beside
+# the tables, and reports/xtalk.md
+xtalk: $(VENV)/installed
+	$(BIN)/ubiety-pi xtalk --corners $(CORNERS) --laws printed smooth
+	$(MAKE) report-xtalk
 
 # each stage prints its wall and core time
 test: $(VENV)/installed
@@ -55,3 +62,6 @@ report-drivers: $(VENV)/installed
 
 report-lines: $(VENV)/installed
 	$(BIN)/ubiety-pi report-lines build/xtalk reports/lines.md
+
+report-xtalk: $(VENV)/installed
+	$(BIN)/ubiety-pi report-xtalk build/xtalk reports/xtalk.md

@@ -167,8 +167,10 @@ Cases from the second reading
      - Each accuracy row is scored over a fixed, committed case list for every cell and corner
        in the library. A missing or failing case fails the row. Only a cell, arc or corner may
        be left out, and it then stands in ``signoff/pending`` by name with its error.
-     - Not built yet. The rule is written into each accuracy part's row in
-       ``signoff/pending``, and each bench brings its committed case list.
+     - The bench ``xtalk`` scores both of its rows over ``tests/cases/xtalk/cases.list``, every
+       cell of the library at every corner. ``test_a_case_missing_from_the_run_fails`` and
+       ``test_a_case_whose_run_failed_fails`` in ``tests/test_xtalk_bench.py`` plant each. The
+       other accuracy parts carry the rule in their rows of ``signoff/pending`` until they land.
    * - 16
      - A reduced SPEF that hangs every load from the pi's inner node needs a negative branch
        resistor for a load near the driver. With 1 fF at the driver pin and a 1 kOhm branch to
@@ -187,8 +189,10 @@ Cases from the second reading
      - high
      - A row holds in-phase and out-phase 50 % delay to the transistor-level bus within 5 % or
        2 ps, and the two are written as the minimum and maximum SDF ``INTERCONNECT`` delays.
-     - Not built yet. The crosstalk part (``plan:xtalk/bus-delay``) brings the row and the SDF
-       export.
+     - The row ``xtalk_delay`` holds MRTD's in-phase and out-phase delays with the fitted
+       drivers to the kit cells on the ngspice ladder, on every case of
+       ``tests/cases/xtalk/cases.list`` at every corner. Writing them to the SDF waits for the
+       export (``plan:export/sdf-coupled``).
    * - 18
      - Minimum and maximum delays that end at the victim's far end leave the next cell timed
        with the quiet far-end slew. On a 200 um bus at ss the far-end slew ranges from about
@@ -226,9 +230,11 @@ Cases from the second reading
      - medium
      - Each case's error is divided by its own allowance, max(5 % of the reference, 2 ps),
        and the bench prints the worst of these shares with its case. The row holds it at 1.
-     - Not built yet. The Ceff, load-pin and bus-delay benches (``plan:nets/ceff-driver-pin``,
-       ``plan:nets/load-pin``, ``plan:xtalk/bus-delay``) bring a unit test with those two cases
-       in both orders. The Liberty report already ranks arcs by this share.
+     - ``test_shares_of_both_cases_pass_in_either_order`` and
+       ``test_a_case_past_two_ps_sets_the_worst_in_either_order`` in ``tests/test_xtalk_bench.py``
+       run those two cases, and 2.1 ps off 8.6 ps, through the bench's worst in both orders. The
+       Ceff and load-pin benches (``plan:nets/ceff-driver-pin``, ``plan:nets/load-pin``) bring
+       the same test. The Liberty report already ranks arcs by this share.
    * - 22
      - The CI budget counted the sample characterisation only. Transistor-level buses, solver
        runs and fault copies for every row at three corners add tens of core-minutes.
@@ -236,7 +242,8 @@ Cases from the second reading
      - Each bench adds its measured cost to the README's budget when it lands, each fault
        names the one row it must fail, and bus lengths are chosen to fit. Every listed case is
        judged in CI.
-     - ``.ci/run`` prints each stage's time. The lines bench's cost is in the README.
+     - ``.ci/run`` prints each stage's time. The costs of the lines and xtalk benches are in
+       the README, and ``reports/xtalk.md`` gives the xtalk bench's per corner.
 
 Findings on the driver models and the solvers
 ---------------------------------------------
@@ -319,9 +326,10 @@ Findings on the driver models and the solvers
        ``tests/test_driver_stages.py`` cover the reader.
        ``test_pending_rows_name_each_left_out_arc_and_the_law`` and
        ``test_committed_pending_rows_follow_the_committed_models`` in
-       ``tests/test_driver_committed.py`` hold the ``drivers:`` rows to the model files. No bench
-       reads the models yet, so the rule on cases comes with the crosstalk and Ceff parts
-       (``plan:xtalk/bus-delay``, ``plan:nets/ceff-driver-pin``).
+       ``tests/test_driver_committed.py`` hold the ``drivers:`` rows to the model files. The bus
+       cases take written arcs only, and ``test_a_left_out_arc_leaves_the_case_out_with_its_miss``
+       in ``tests/test_xtalk_drivers.py`` requires the bench's reader to raise with the miss,
+       which fails the case. The Ceff part (``plan:nets/ceff-driver-pin``) brings the rule there.
    * - 32
      - A gate over the points that chose the written arcs cannot fail, and a bench per cell
        cannot see a sample left empty. Reverting to the printed law drops INVx8_ASAP7_75t_SL at
@@ -424,9 +432,9 @@ Cases from the reading of the current-source form
        ``tests/test_driver_chain.py``, cover the refusal.
        ``test_table_model_follows_the_cell_past_each_rail_and_back`` in
        ``tests/test_driver_stages.py`` runs INVx8_ASAP7_75t_SL into a lumped load past the
-       rail it starts from, against the cell. The bus cases do not use the driver models yet, so
-       the functional case with both aggressor edges comes with the crosstalk part
-       (``plan:xtalk/bus-peak``).
+       rail it starts from, against the cell. The bench ``xtalk`` holds the victim in both
+       functional scenarios, aggressor rising and falling, on every bus case against the kit
+       cells, and ``reports/xtalk.md`` gives the peaks.
    * - 38
      - The alpha-power law that the specification names was held to nothing. With the law at
        1.97 of the bound on INVx8_ASAP7_75t_SL at ff, every row stayed green and the miss stood
@@ -458,8 +466,10 @@ Cases from the reading of the current-source form
        list of forms without the table. The README's CI budget gives that stage's time.
        ``test_single_points_take_the_same_polynomials_as_arrays`` in
        ``tests/test_driver_table.py`` covers the single-point path that an integrator calls at
-       every step. The solvers do not take the driver models yet, so the one call and its cost
-       per step come with the crosstalk part (``plan:xtalk/bus-peak``).
+       every step. The near end of the solvers reads every stage of both drivers, in every
+       scenario and every case on the bus, from one bank of tables in one call a Newton step
+       (``ubiety_pi/lines/drivers.py``). CI runs the tables only, and ``make xtalk`` runs MRTD
+       with both laws beside them. The README gives the bench's cost.
    * - 40
      - Stage tables committed at the sweep's resolution are bulk results. At 71 by 141 points
        each of the 57 tables of a corner is about 190 kB as JSON, 11 MB a corner.

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import os
 import shlex
 import sys
 from pathlib import Path
@@ -194,6 +195,23 @@ def main(argv: list[str] | None = None) -> int:
     lines.add_argument("--cases", default="tests/cases/buses/cases.list", help="committed case list giving the order")
     lines.set_defaults(handler=_report_lines)
 
+    xtalk = commands.add_parser(
+        "xtalk", help="run the xtalk bench's bus cases on our own model header, the alpha-power laws beside the table"
+    )
+    xtalk.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    xtalk.add_argument("--cases", default="tests/cases/xtalk/cases.list")
+    xtalk.add_argument("--models", default="drivers", help="folder of the committed CORNER.json files")
+    xtalk.add_argument("--build", default="build", help="run cache, and records in xtalk/CORNER")
+    xtalk.add_argument("--laws", nargs="*", default=[], choices=["printed", "smooth"], help="forms of the law to run by MRTD too")
+    xtalk.add_argument("--jobs", type=int, help="ngspice processes at once; default one per core")
+    xtalk.set_defaults(handler=_xtalk)
+
+    xtalk_report = commands.add_parser("report-xtalk", help="write reports/xtalk.md from the xtalk bench's build/xtalk/CORNER records")
+    xtalk_report.add_argument("records", help="folder of the bench's CORNER/<case>.json records")
+    xtalk_report.add_argument("output")
+    xtalk_report.add_argument("--cases", default="tests/cases/xtalk/cases.list", help="committed case list giving the order")
+    xtalk_report.set_defaults(handler=_report_xtalk)
+
     drivers_report = commands.add_parser("report-drivers", help="write reports/drivers.md from build/drivers")
     drivers_report.add_argument("records", help="folder of run.json and the CORNER/CELL.json records")
     drivers_report.add_argument("output")
@@ -250,6 +268,30 @@ def _report_lines(arguments) -> int:
     from .correlate import lines_report
 
     return lines_report.main(Path(arguments.records), Path(arguments.output), Path(arguments.cases))
+
+
+def _xtalk(arguments) -> int:
+    from .benches import xtalk
+    from .lines.buses import CaseError, read_buses
+
+    try:
+        cases = read_buses(Path(arguments.cases))
+        for corner in arguments.corners:
+            lines = xtalk.corner(
+                cases, corner, Path(arguments.models), Path(arguments.build), None,
+                arguments.jobs or len(os.sched_getaffinity(0)), laws=tuple(arguments.laws),
+            )
+            print("\n".join(f"{corner}: {line}" for line in lines))
+    except (xtalk.XtalkError, CaseError, OSError) as error:
+        print(f"xtalk: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _report_xtalk(arguments) -> int:
+    from .correlate import xtalk_report
+
+    return xtalk_report.main(Path(arguments.records), Path(arguments.output), Path(arguments.cases))
 
 
 def _compare_drivers(arguments) -> int:

@@ -92,16 +92,37 @@ def _section(data: dict, key: str, path: Path) -> dict:
     return section
 
 
-def read_case(path: Path) -> BusCase:
-    path = Path(path)
+def load_case(path: Path) -> dict:
+    """A case file's mapping; a file that cannot be read or holds no mapping raises."""
     try:
-        data = yaml.safe_load(path.read_text())
+        data = yaml.safe_load(Path(path).read_text())
     except OSError as error:
         raise CaseError(f"{path}: cannot be read ({error.strerror or error})") from error
     except yaml.YAMLError as error:
         raise CaseError(f"{path}: not valid YAML ({error})") from error
     if not isinstance(data, dict):
         raise CaseError(f"{path}: not a bus case (no mapping at the top)")
+    return data
+
+
+def listed(path: Path) -> list[Path]:
+    """The case files that a committed list names, one file name per line."""
+    path = Path(path)
+    try:
+        names = [line.split("#", 1)[0].strip() for line in path.read_text().splitlines()]
+    except OSError as error:
+        raise CaseError(f"{path}: cannot be read ({error.strerror or error})") from error
+    names = [name for name in names if name]
+    if not names:
+        raise CaseError(f"{path}: lists no case")
+    if len(set(names)) != len(names):
+        raise CaseError(f"{path}: names a case twice")
+    return [path.parent / name for name in names]
+
+
+def read_case(path: Path) -> BusCase:
+    path = Path(path)
+    data = load_case(path)
 
     line = _section(data, "line", path)
     driver = _section(data, "driver", path)
@@ -137,13 +158,5 @@ def read_case(path: Path) -> BusCase:
 
 
 def read_list(path: Path) -> list[BusCase]:
-    """Every case named in a committed list file, one file name per line; a missing one fails."""
-    path = Path(path)
-    try:
-        names = [line.split("#", 1)[0].strip() for line in path.read_text().splitlines()]
-    except OSError as error:
-        raise CaseError(f"{path}: cannot be read ({error.strerror or error})") from error
-    names = [name for name in names if name]
-    if not names:
-        raise CaseError(f"{path}: lists no case")
-    return [read_case(path.parent / name) for name in names]
+    """Every case named in a committed list file; a missing one fails."""
+    return [read_case(case) for case in listed(path)]

@@ -167,13 +167,15 @@ def march(
     a1 = np.linalg.inv(unit + total * a3 @ conductance)
     near_hold = a1 @ (unit - total * a3 @ conductance)
     near_drive = a1 @ a3
+    near_gain = total * near_drive @ conductance
     far_gain = np.linalg.inv(unit + 2 * total / dz * inverse_c @ np.diag(np.asarray(load, dtype=float))) @ (2 * a3)
 
-    voltage_stencil = voltage_operator(b, cells)
-    current_stencil = current_operator(b, cells)
+    # dense, as the stencils of a few dozen cells are read faster so than through scipy.sparse
+    voltage_stencil = voltage_operator(b, cells).toarray()
+    current_stencil = current_operator(b, cells).toarray()
 
     # DC start at the sources' first level
-    source = np.asarray(driver.voltage(0.0, None, None), dtype=float)
+    source = np.asarray(driver.start(), dtype=float)
     modes = source.shape[1]
     voltage = np.repeat(source[None, :, :], cells + 1, axis=0)
     current = np.zeros((cells, 2, modes))
@@ -185,18 +187,19 @@ def march(
 
     for n in range(steps):
         time = (n + 1) * step
-        source_next = np.asarray(driver.voltage(time, voltage[0], near_current), dtype=float)
 
-        # near-end node, Eq. 19
-        first = near_hold @ voltage[0] + near_drive @ (
-            total * conductance @ (source_next + source) - 2 * np.einsum("i,irm->rm", b, current[:reach])
+        # near-end node, Eq. 19, with the driver's V_0 at the next step solved against it
+        offset = near_hold @ voltage[0] + near_drive @ (
+            total * conductance @ source - 2 * (b @ current[:reach].reshape(reach, -1)).reshape(2, modes)
         )
+        source_next = np.asarray(driver.advance(time, step, offset, near_gain), dtype=float)
+        first = offset + near_gain @ source_next
         near_next = conductance @ (source_next - first)
         extended[0] = (near_current + near_next) / 2
         extended[1:] = current
 
         # far-end node, Eq. 21 with the load of Eq. 20b
-        last = voltage[-1] + far_gain @ np.einsum("i,irm->rm", b, extended[cells : cells - reach : -1])
+        last = voltage[-1] + far_gain @ (b @ extended[cells : cells - reach : -1].reshape(reach, -1)).reshape(2, modes)
 
         # nodes 2..NDZ, Eqs. 8b and 23 to 25
         flux = (voltage_stencil @ extended.reshape(cells + 1, -1)).reshape(cells - 1, 2, modes)

@@ -12,13 +12,16 @@ class NearEnd(Protocol):
     """What the near-end node of the MRTD paper (Section 3.3) needs from a driver.
 
     `resistance` is R_fixed of Eq. 14a, between the driver's node V_0 and the line's first node,
-    per line. `voltage` gives V_0 of both lines for every switching mode at a step, shaped
-    (2, modes), from the line's first node voltage and near-end current at the step before.
+    per line. `start` gives V_0 of both lines for every switching mode at t = 0, shaped
+    (2, modes), where the line rests at the same voltage. `advance` gives V_0 at the next step,
+    knowing from Eq. 19 that the line's first node will then be offset + gain @ V_0.
     """
 
     resistance: np.ndarray
 
-    def voltage(self, time: float, line_voltage: np.ndarray, line_current: np.ndarray) -> np.ndarray: ...
+    def start(self) -> np.ndarray: ...
+
+    def advance(self, time: float, step: float, offset: np.ndarray, gain: np.ndarray) -> np.ndarray: ...
 
 
 @dataclass(frozen=True)
@@ -28,5 +31,8 @@ class LinearDriver:
     resistance: np.ndarray
     source: Callable[[float], np.ndarray]
 
-    def voltage(self, time, line_voltage, line_current):
+    def start(self):
+        return self.source(0.0)
+
+    def advance(self, time, step, offset, gain):
         return self.source(time)

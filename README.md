@@ -23,9 +23,10 @@ message that names a missing one, a missing kit folder or an unknown cell.
 | Mapping | `ubiety_pi/mapping/` | Yosys maps small designs onto the library's cells and proves the netlist equal to the RTL |
 | Line parameters | `ubiety_pi/lines/parameters.py`, `inductance.py` | Per-metre R, L and Maxwell C of two coupled lines, with the C matrix checked when built; M2 resistance from `setRC.tcl`, ground and coupling capacitance from `rcx_patterns.rules`, loop inductance from closed-form partial inductances |
 | Line solvers | `ubiety_pi/lines/coefficients.py`, `mrtd.py`, `fdtd.py` | D4 connection coefficients by quadrature, and the MRTD paper's two-line scheme on that stencil and on the single FDTD coefficient, with a linear near-end driver and a capacitive far end |
+| Cell-driven buses | `ubiety_pi/lines/buses.py`, `drivers.py`, `coupled.py`, `bus_reference.py` | Bus cases driven by library cells, the fitted chains at the solvers' near end, the victim's peak and delays, and the kit cells on the ngspice ladder as their reference |
 | Line references | `ubiety_pi/lines/ladder.py`, `modal.py` | The ngspice ladder of symmetric pi segments, refined by doubling, and the exact even and odd mode solution |
 | Benches | `ubiety_pi/benches/` | Commands that `signoff` runs for the figures it does not simulate itself |
-| Own checks | `ubiety_pi/correlate/` | The pending-list check and the Liberty, drivers and lines reports |
+| Own checks | `ubiety_pi/correlate/` | The pending-list check and the Liberty, drivers, lines and crosstalk reports |
 
 The library is built for six drivers: INVx8_ASAP7_75t_SL, BUFx4_ASAP7_75t_L,
 AOI22xp5_ASAP7_75t_R, XOR2xp5_ASAP7_75t_L, MAJx2_ASAP7_75t_SL and FAx1_ASAP7_75t_R with its two
@@ -313,13 +314,56 @@ while the others wait and read them from the cache.
 | Each other corner, solvers only | 8 s |
 | Each fault copy, three corners, ladders from the carried cache | 27 to 39 s |
 
+### Buses driven by the fitted drivers
+
+The bench `xtalk` drives each bus with the library's own cells. A case in `tests/cases/xtalk/`,
+written by `tests/cases/make_xtalk_cases.py`, puts one cell on both lines of a bus of M2 at
+minimum width and spacing, through the same arc, and ends each line in a capacitor of the
+capacitance that our Liberty gives pin A of INVx8_ASAP7_75t_SL at the corner. Every cell of the
+library runs on 200 um and on 20 um, where the driver rather than the wire sets the figures, and
+INVx8_ASAP7_75t_SL and BUFx4_ASAP7_75t_L also on 1 mm, so each corner has 14 cases. The arc at a
+corner is the first of `drivers/<corner>.json` written at every corner. FAx1_ASAP7_75t_R has no
+such arc, so it takes the first written at each corner.
+
+In the solvers each near end is the arc's chain of stages from `drivers/<corner>.json`. The
+chain's output node is V_0 of the MRTD paper's Eq. 14, behind R_fixed, which for a copper line is
+the V1 via from the cell's M1 pin to the M2 line (17.2 Ohm in `setRC.tcl`). The chain's K holds
+C_m and C_d. At each step the chain's node equations, taken backward in time as Eq. 15b writes
+them, are solved together with Eq. 19, which gives the line's first node from V_0, by Newton's
+method over both lines and every scenario at once. The reference is the same bus in ngspice,
+with the kit cells, the same via and load, and a ladder of 20 symmetric pi segments.
+
+| scenario | victim | aggressor | figure |
+|---|---|---|---|
+| functional | holds low, or high | rises, or falls | far-end peak and its time from the aggressor's input crossing |
+| in-phase | rises, or falls | the same | 50 % delay from the victim's input crossing to its far end |
+| out-phase | rises, or falls | the opposite | 50 % delay |
+| quiet aggressor | rises, or falls | holds the rail the victim leaves | 50 % delay |
+
+| figure | row | bound |
+|---|---|---|
+| `worst_peak_error_mv`, MRTD, over every case and functional edge | `xtalk_peak` | 10 mV |
+| `worst_delay_share`, MRTD, over every case and in-phase and out-phase edge | `xtalk_delay` | 1 |
+| The same for FDTD, the worst peak time error and the worst quiet-aggressor delay share | printed | none |
+
+A case that fails to run fails the bench, and with it both rows.
+
+| setting | value | where |
+|---|---|---|
+| Input ramp | 50 ps, the 40 ps middle slew of the kit's grid between 10 % and 90 % | `make_xtalk_cases.py` |
+| Window | from the input's 50 % crossing, the larger of 1.5 times and 20 ps past the latest victim figure of a transistor-level run in a window twice as wide as the driver model and the wire's Elmore delay suggest | `make_xtalk_cases.py` |
+| Ladder | 20 pi segments, gear, a step of at most a 80th of the input ramp, 2000 table rows | `bus_reference.py` |
+| Newton step limit | 1 uV, at most 20 iterations | `drivers.NEWTON_VOLTS` |
+
+RESULTS_PLACEHOLDER
+
 ## Set-up
 
 Two commands, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make run` | Characterises the drivers at tt, ss and ff, less those named in the Makefile's `LEAVE_OUT`, and writes `liberty/ubiety_<corner>.lib` and the sample `liberty/sample/ubiety_sample_<corner>.lib`; then models every arc of every driver at every corner, writes `drivers/<corner>.json` and `drivers/sample/<corner>.json`, `reports/drivers.md` and the driver rows of `signoff/pending` (`make drivers` does this part alone) |
+| `make run` | Characterises the drivers at tt, ss and ff, less those named in the Makefile's `LEAVE_OUT`, and writes `liberty/ubiety_<corner>.lib` and the sample `liberty/sample/ubiety_sample_<corner>.lib`; then models every arc of every driver at every corner, writes `drivers/<corner>.json` and `drivers/sample/<corner>.json`, `reports/drivers.md` and the driver rows of `signoff/pending` (`make drivers` does this part alone); last, runs the crosstalk bus cases at every corner with MRTD on the fitted laws beside the tables and writes `reports/xtalk.md` (`make xtalk`) |
 | `make test` | Runs pytest on every core, rebuilds the CI sample into `build/lib/`, models the sample's arcs at every corner in the table form and compares them with `drivers/sample/`, maps the designs of `tests/cases/mapping/` onto the committed libraries, runs `signoff run signoff/ubiety.toml`, and prints `signoff/pending` with its own check |
 
 Both create `.venv` with the Python packages of `pyproject.toml` on first use. `.ci/run` installs
