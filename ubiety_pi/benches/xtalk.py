@@ -36,6 +36,7 @@ VICTIM = 1
 # signoff's corner against the model file's, in V and degrees
 SAME_CORNER = 1e-9
 
+
 class XtalkError(Exception):
     pass
 

@@ -55,7 +55,7 @@ RECORD = {
     "cell": str,
     "corner": str,
     "commit": str,
-    "arc": {"related": str, "output": str, "side": dict, "sense": str},
+    "arc": {"related": str, "output": str, "side": {}, "sense": str},
     "reference": _figures(PEAK, DELAY),
     **{solver: SOLVER_FIELDS for solver in SOLVERS},
 }
@@ -185,7 +185,8 @@ def render(folder: Path, case_list: Path, command: str) -> str:
             "",
             "MRTD was also run with each stage's fitted alpha-power law, printed and smooth, in place of its "
             "current table, with the same C_m and C_d. These figures gate nothing, since no written model uses "
-            "the law.",
+            "the law. Where the law misses the lumped-load check of the driver models, its cell and corner stand "
+            "in `signoff/pending` under `drivers:law/`.",
             "",
             "| corner | law | peak error (mV) | case | delay share | case |",
             "|---|---|---|---|---|---|",
@@ -204,19 +205,25 @@ def render(folder: Path, case_list: Path, command: str) -> str:
         "",
         "## Cost",
         "",
-        "Core time of each corner as the run measured it. Every case runs eight transistor-level transients, "
-        "one per scenario. The solvers run the cases that share a line, via, input ramp and load side by side, "
-        "each case's eight scenarios as modes of one run over the longest of their windows.",
+        "Time of each corner as the run measured it, where a transient found in the run cache costs nothing. "
+        "Every case runs eight transistor-level transients, one per scenario. The solvers run the cases that "
+        "share a line, via, input ramp and load side by side, each case's eight scenarios as modes of one run "
+        "over the longest of their windows. The bench in CI runs the tables only, and the laws' runs are "
+        "`make xtalk`'s.",
         "",
-        "| corner | transistor-level runs | their core time (s) | solver runs | solver core time (s) | MRTD steps | FDTD steps |",
-        "|---|---|---|---|---|---|---|",
+        "| corner | transistor-level runs | their core time (s) | solver runs, tables | their time (s) "
+        "| MRTD steps | FDTD steps | solver runs, laws | their time (s) |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for corner in CORNERS:
         cost = costs[corner]
-        steps = {solver: sum(run["steps"] for run in cost["solver_runs"] if run["solver"] == solver and run["form"] == "table") for solver in SOLVERS}
+        tables = [run for run in cost["solver_runs"] if run["form"] == "table"]
+        laws = [run for run in cost["solver_runs"] if run["form"] != "table"]
+        steps = {solver: sum(run["steps"] for run in tables if run["solver"] == solver) for solver in SOLVERS}
         lines.append(
             f"| {corner} | {len(cases) * len(SCENARIOS)} | {fixed(cost['reference_core_s'], 0)} "
-            f"| {len(cost['solver_runs'])} | {fixed(cost['solver_core_s'], 0)} | {steps['mrtd']} | {steps['fdtd']} |"
+            f"| {len(tables)} | {fixed(sum(run['seconds'] for run in tables), 0)} | {steps['mrtd']} | {steps['fdtd']} "
+            f"| {len(laws)} | {fixed(sum(run['seconds'] for run in laws), 0)} |"
         )
 
     for corner in CORNERS:

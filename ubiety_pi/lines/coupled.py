@@ -24,9 +24,6 @@ from .xtalk import FigureError, crossing, vertex
 SOLVERS = {"fdtd": (fdtd.simulate, "fdtd_cells"), "mrtd": (mrtd.simulate, "mrtd_cells")}
 PICO = 1e-12
 
-# the crosstalk peak's bound in the specification
-PEAK_BOUND_VOLTS = 10e-3
-
 
 @dataclass(frozen=True)
 class Model:

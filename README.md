@@ -355,7 +355,33 @@ A case that fails to run fails the bench, and with it both rows.
 | Ladder | 20 pi segments, gear, a step of at most a 80th of the input ramp, 2000 table rows | `bus_reference.py` |
 | Newton step limit | 1 uV, at most 20 iterations | `drivers.NEWTON_VOLTS` |
 
-RESULTS_PLACEHOLDER
+`ubiety-pi xtalk --laws printed smooth` at a3f3173, from an empty run cache, gave the figures
+below, and `reports/xtalk.md` gives them per bus, scenario and corner. Every case meets both rows
+at every corner with most of the bound to spare. MRTD is early on every 200 um delay, by 0.1 to
+4.1 ps, where FDTD runs from 2.0 ps early to 0.6 ps late, which fits MRTD's first-order
+convergence at the line's ends.
+
+| corner | MRTD worst peak error (mV) | MRTD worst delay share | FDTD worst peak error (mV) | FDTD worst delay share |
+|---|---|---|---|---|
+| tt | 0.48, bufx4_m2_20um | 0.24, majx2_m2_20um | 0.33 | 0.26 |
+| ss | 0.50, bufx4_m2_20um | 0.23, majx2_m2_20um | 0.33 | 0.24 |
+| ff | 0.42, fax1_m2_20um | 0.27, invx8_m2_20um | 0.55 | 0.25 |
+
+The solvers run the cases on the same line, via, ramp and load side by side, each case's eight
+scenarios as modes of one run over the longest of their windows. A Newton step of the near end
+reads every stage of every chain from one bank of tables in one call. The same run took the
+times below, one process per corner on two cores.
+
+| corner | transistor-level transients | their core time | table solver runs | their time |
+|---|---|---|---|---|
+| tt | 112 | 157 s | 6 | 118 s |
+| ss | 112 | 188 s | 6 | 157 s |
+| ff | 112 | 145 s | 6 | 101 s |
+
+MRTD with the printed and smooth alpha-power laws in place of the tables, which `make xtalk` runs
+beside them and no row reads, keeps every peak within 7.6 mV. Its worst delay share is 1.19, the
+printed law on fax1_m2_200um at tt, and the laws of every cell and corner already stand in
+`signoff/pending` for their lumped-load misses.
 
 ## Set-up
 
@@ -412,23 +438,26 @@ waits until one joins. A lost scheduler stops the command.
 ### CI budget
 
 CI must end within 60 minutes on two cores. `.ci/run` and `make test` print the time of each
-stage. The figures below were measured in CI on a clean clone of ec84a6f on two cores, which took
-34 minutes in all.
+stage. The figures below were measured in CI on a clean clone of a3f3173 on two cores, which took
+52 minutes in all, while other runs kept the machine's other six cores busy for its first 30
+minutes.
 
 | stage | time |
 |---|---|
-| Python packages | 68 s |
-| pytest, two workers | 5.2 minutes |
-| Sample rebuild | 16.0 minutes |
-| Driver sample, table form, three corners, and its comparison | 5.3 minutes |
-| Mapping | 4 s |
-| `signoff run` | 6.0 minutes |
+| Python packages | 81 s |
+| pytest, two workers | 10.2 minutes |
+| Sample rebuild | 19.8 minutes |
+| Driver sample, table form, three corners, and its comparison | 7.6 minutes |
+| Mapping | 5 s |
+| `signoff run` | 13.2 minutes |
 
-The gate benches take about 6 core-seconds a corner for `gate_invx8` and 17 for `gate_xor2xp5`,
-about 70 core-seconds in all (`signoff run --only spec` on two cores). The driver stage finds the
-grid points of its references in the cache that the sample rebuild leaves, and from an empty cache
-it took 8.1 minutes and 12.3 core-minutes. The scheduler test came after ec84a6f, and alone it
-took 82 to 183 s on two cores, depending on the machine's other load.
+`signoff` runs the benches of the three corners at once. In that run the bench `xtalk` took 233,
+288 and 186 core-seconds at tt, ss and ff, 11.8 core-minutes in all, of which the transistor-level
+runs took 6.4 and the solvers 4.4. The gate benches take about 6 core-seconds a corner for
+`gate_invx8` and 17 for `gate_xor2xp5` (`signoff run --only spec` on two cores at ec84a6f). The
+driver stage finds the grid points of its references in the cache that the sample rebuild leaves,
+and from an empty cache it took 8.1 minutes and 12.3 core-minutes. Of pytest, the paper case's
+640-segment ladders take about 280 s and the scheduler test about 250 s, each on one worker.
 
 ## The Liberty sample
 
