@@ -352,7 +352,7 @@ A case that fails to run fails the bench, and with it both rows.
 |---|---|---|
 | Input ramp | 50 ps, the 40 ps middle slew of the kit's grid between 10 % and 90 % | `make_xtalk_cases.py` |
 | Window | from the input's 50 % crossing, the larger of 1.5 times and 20 ps past the latest victim figure of a transistor-level run in a window twice as wide as the driver model and the wire's Elmore delay suggest | `make_xtalk_cases.py` |
-| Ladder | 20 pi segments, gear, a step of at most a 80th of the input ramp, 2000 table rows | `bus_reference.py` |
+| Ladder | 20 pi segments, gear, a step of at most the larger of an 80th of the input ramp and a 4000th of the window, 2000 table rows | `bus_reference.py` |
 | Newton step limit | 1 uV, at most 20 iterations | `drivers.NEWTON_VOLTS` |
 
 `ubiety-pi xtalk --laws printed smooth` at a3f3173, from an empty run cache, gave the figures
