@@ -438,23 +438,23 @@ waits until one joins. A lost scheduler stops the command.
 ### CI budget
 
 CI must end within 60 minutes on two cores. `.ci/run` and `make test` print the time of each
-stage. The figures below were measured in CI on a clean clone of a3f3173 on two cores, which took
-52 minutes in all, while other runs kept the machine's other six cores busy for its first 30
-minutes.
+stage. The figures below were measured in CI on a clean clone of 2ffb20f on two cores of an
+otherwise idle machine, which took 46 minutes in all.
 
 | stage | time |
 |---|---|
-| Python packages | 81 s |
-| pytest, two workers | 10.2 minutes |
-| Sample rebuild | 19.8 minutes |
-| Driver sample, table form, three corners, and its comparison | 7.6 minutes |
-| Mapping | 5 s |
-| `signoff run` | 13.2 minutes |
+| Python packages | 52 s |
+| pytest, two workers | 7.1 minutes |
+| Sample rebuild | 17.5 minutes |
+| Driver sample, table form, three corners, and its comparison | 7.5 minutes |
+| Mapping | 4 s |
+| `signoff run` | 13.3 minutes |
 
-`signoff` runs the benches of the three corners at once. In that run the bench `xtalk` took 233,
-288 and 186 core-seconds at tt, ss and ff, 11.8 core-minutes in all, of which the transistor-level
-runs took 6.4 and the solvers 4.4. The gate benches take about 6 core-seconds a corner for
-`gate_invx8` and 17 for `gate_xor2xp5` (`signoff run --only spec` on two cores at ec84a6f). The
+`signoff` runs the benches of the three corners at once. In that run the bench `xtalk` took 242,
+301 and 218 core-seconds at tt, ss and ff, 12.7 core-minutes in all, of which the transistor-level
+runs took 6.5 and the solvers 5.2. The bench `lines` took 161 core-seconds at the corner that ran
+its ladders and 34 to 37 at the others, `gate_invx8` 8 to 9 a corner and `gate_xor2xp5` 15 to 23.
+A run of a3f3173 while other runs kept the machine's other six cores busy took 52 minutes. The
 driver stage finds the grid points of its references in the cache that the sample rebuild leaves,
 and from an empty cache it took 8.1 minutes and 12.3 core-minutes. Of pytest, the paper case's
 640-segment ladders take about 280 s and the scheduler test about 250 s, each on one worker.
