@@ -402,7 +402,7 @@ Findings on the driver models and the solvers
        chain 0.30, 0.21 and 0.39 of the bound at tt, ss and ff, with both laws' shares beside
        it. The rows ``invx8_driver_gate`` and ``xor2xp5_driver_gate`` of
        ``signoff/ubiety.toml`` hold the sample's gate points at 1, and
-       ``test_every_committed_written_arc_holds_its_gate`` in
+       ``test_every_committed_written_arc_holds_its_gate_and_review_points`` in
        ``tests/test_driver_committed.py`` holds every committed arc to its gate.
 
 Cases from the reading of the current-source form
@@ -494,3 +494,22 @@ Cases from the reading of the current-source form
        ``test_smooth_function_between_grid_lines``, ``test_ladder_and_spread`` and
        ``test_non_finite_sample_is_refused`` in ``tests/test_driver_table.py`` cover the spline
        and the refusal.
+
+Points between the gate's
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 53
+     - XOR2xp5_ASAP7_75t_L B to Y, A high, at ss passed its 26 points and missed slew by 1.06
+       at 68 ps into 0.576 fF.
+     - high
+     - Review points join the choice points of their cell and corner's written arcs.
+     - ``test_every_committed_written_arc_holds_its_gate_and_review_points``

@@ -301,3 +301,27 @@ def test_transition_figures_are_read_through_their_spelled_names(tmp_path, monke
 
     for edge, load in itertools.product(cell.EDGES, [1.0, 4.0]):
         assert tuple(store.values[(arc, edge, 10.0, load)]) == pytest.approx((12.0, 7.0, 3e-15, 90e-12))
+
+
+def test_fill_points_runs_only_the_points_asked_and_fill_keeps_its_decks(tmp_path):
+    context = xor_context(tmp_path, flat_kit_tables())
+    arc = next(a for a in xor_arcs() if a.related == "A" and a.sense == "positive_unate")
+
+    def answer(job):
+        levels = {"start": 0.0, "end": VDD} if job.params["output_edge"] == "rise" else {"start": VDD, "end": 0.0}
+        values = {"delay": 12e-12, "slew": 7e-12, "charge": 3e-15, "window": 90e-12, **levels}
+        return {f"{name}_{k}": value for name, value in values.items() for k in range(len(job.params["points"]))}
+
+    context.answer = answer
+    store = cell.TransitionStore(context, [arc])
+    store.fill_points([("fall", 68.0, 0.576), ("fall", 68.0, 0.576), ("fall", 68.0, 1.0)], "review")
+
+    (job,) = context.jobs
+    assert job.params["input_edge"] == "fall" and [point["label"] for point in job.params["points"]] == ["0.576", "1"]
+    assert sorted(store.values) == [(arc, "fall", 68.0, 0.576), (arc, "fall", 68.0, 1.0)]
+
+    # a grid gives one deck per edge and slew, each with every load not run yet, in the grid's order
+    store.fill([68.0, 10.0], [1.0, 4.0], "grid")
+    assert [(job.params["input_edge"], job.params["slew_label"], [p["label"] for p in job.params["points"]]) for job in context.jobs] == [
+        ("rise", "68", ["1", "4"]), ("rise", "10", ["1", "4"]), ("fall", "68", ["4"]), ("fall", "10", ["1", "4"]),
+    ]

@@ -11,6 +11,7 @@ import ubiety_pi.characterise.cell
 import ubiety_pi.liberty.writer
 from ubiety_pi import cli
 from ubiety_pi.characterise.logic import LogicError
+from ubiety_pi.drivers.review import REVIEW_POINTS
 from ubiety_pi.kit import KitError
 from ubiety_pi.spice.runner import SimulationError
 
@@ -103,7 +104,19 @@ def test_entry_point_runs(tmp_path):
 
 
 def drivers_arguments(folder, cell=CELL, *more):
-    return ["drivers", "--cells", cell, "--corners", "tt", "--build", str(folder / "build"), "--out", str(folder / "drivers"), *more]
+    review = str(Path(__file__).parents[1] / REVIEW_POINTS)
+    return [
+        "drivers", "--cells", cell, "--corners", "tt", "--build", str(folder / "build"), "--out", str(folder / "drivers"),
+        "--review-points", review, *more,
+    ]
+
+
+def test_drivers_refuse_a_missing_review_list_in_one_line(tmp_path):
+    done = run_command([*drivers_arguments(tmp_path), "--review-points", str(tmp_path / "none.yaml")], tmp_path)
+
+    assert done.returncode == 1
+    assert len(done.stderr.splitlines()) == 1 and "none.yaml cannot be read" in done.stderr
+    assert not (tmp_path / "drivers").exists()
 
 
 def test_drivers_refuse_an_unknown_cell_in_one_line(tmp_path):

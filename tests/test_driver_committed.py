@@ -9,6 +9,7 @@ import pytest
 from ubiety_pi.drivers import committed
 from ubiety_pi.drivers.gate import LEFT_OUT, WRITTEN
 from ubiety_pi.drivers.library import ModelError, read_corner
+from ubiety_pi.drivers.review import REVIEW_POINTS, points_of, read_points
 
 CELL = "XOR2xp5_ASAP7_75t_L"
 LAW = {"saturation_gain": 1e-3, "linear_gain": 3e-3, "threshold": 0.2, "alpha": 1.2, "sigma": 0.5}
@@ -43,6 +44,7 @@ def arc(related, side, status, tables, share):
     }
     if status == WRITTEN:
         found["gate"] = {"points": [], "worst": worst(0.48)}
+        found["review"] = {"points": [], "worst": {**worst(0.61), "points": 1, "within": 1}}
     return found
 
 
@@ -67,6 +69,7 @@ def test_cell_model_keeps_only_the_written_arcs_tables():
     written, left_out = model["arcs"]
     assert written["chain"][0]["tables"] == {"rise": 0, "fall": 1}
     assert written["gate"]["share"] == 0.48 and written["capacitance"]["matrix"][0][1] == -1.2e-15
+    assert written["review"]["share"] == 0.61 and "review" not in left_out
     assert left_out["status"] == LEFT_OUT and "chain" not in left_out and left_out["worst"]["share"] == 1.06
     assert left_out["law"]["printed"]["share"] == 2.0
     assert set(model["tables"][0]["laws"]["smooth"]["nmos"]) == {"model"}
@@ -81,12 +84,14 @@ CHANGES = [
     ("capacitance", lambda content, f: content["cells"][CELL]["arcs"][0]["capacitance"]["matrix"][1].__setitem__(1, 1.4e-15 + f * 1.4e-15)),
     ("alpha", lambda content, f: content["cells"][CELL]["tables"][0]["laws"]["smooth"]["pmos"]["model"].__setitem__("alpha", 1.2 * (1 + f))),
     ("gate share", lambda content, f: content["cells"][CELL]["arcs"][0]["gate"].__setitem__("share", 0.48 + f)),
+    ("review share", lambda content, f: content["cells"][CELL]["arcs"][0]["review"].__setitem__("share", 0.61 + f)),
 ]
 SHARES = {
     "current": committed.CURRENT_SHARE,
     "capacitance": committed.CAPACITANCE_SHARE,
     "alpha": committed.LAW_SHARE,
     "gate share": committed.SHARE_DIFFERENCE,
+    "review share": committed.SHARE_DIFFERENCE,
 }
 
 
@@ -108,6 +113,15 @@ def test_left_out_arc_that_becomes_written_fails():
     rebuilt["cells"][CELL]["arcs"][1]["status"] = WRITTEN
     (difference,) = committed.compare_corner(rebuilt, corner_file())
     assert "B->Y A=0 status" in difference
+
+
+@pytest.mark.parametrize("side", ["rebuilt", "committed"])
+def test_review_run_on_one_side_only_fails(side):
+    files = {"rebuilt": corner_file(), "committed": corner_file()}
+    del files[side]["cells"][CELL]["arcs"][0]["review"]
+
+    (difference,) = committed.compare_corner(files["rebuilt"], files["committed"])
+    assert "A->Y B=0 review run" in difference
 
 
 def test_missing_cell_or_field_is_a_difference():
@@ -206,13 +220,25 @@ def test_law_form_that_differs_fails():
     assert "smooth nmos form" in difference
 
 
-def test_every_committed_written_arc_holds_its_gate():
+def test_every_committed_written_arc_holds_its_gate_and_review_points():
     # make run gates every cell; CI resimulates only the sample, so the committed figures are held here
+    review = read_points(ROOT / REVIEW_POINTS)
     for corner in CORNERS:
         for cell, entry in read_corner(ROOT / "drivers" / f"{corner}.json", corner)["cells"].items():
+            expected = len(points_of(review, cell, corner))
             for arc in entry["arcs"]:
                 name = f"{cell} {corner} {arc['related']}->{arc['output']} {arc['side']}"
                 if arc["status"] == WRITTEN:
                     assert arc["worst"]["share"] <= 1.0 and arc["gate"]["share"] <= 1.0, name
+                    if expected:
+                        assert arc["review"]["points"] == expected and arc["review"]["share"] <= 1.0, name
+                    else:
+                        assert "review" not in arc, name
                 else:
                     assert arc["status"] == LEFT_OUT and arc["worst"]["share"] > 1.0, name
+
+
+def test_every_review_point_names_a_cell_and_corner_of_the_models():
+    for point in read_points(ROOT / REVIEW_POINTS):
+        cells = read_corner(ROOT / "drivers" / f"{point.corner}.json", point.corner)["cells"]
+        assert point.cell in cells, point

@@ -11,6 +11,7 @@ from ubiety_pi.drivers.gate import (
     choose,
     gate_grid,
     pending_key,
+    reviewed,
     unlisted,
     worst_arc,
     worst_point,
@@ -61,6 +62,33 @@ def test_arc_with_one_point_at_101_is_left_out(figure, edge):
     assert (worst["share"], worst["figure"], worst["input_edge"], worst["slew"]) == (1.01, figure, edge, 40.0)
     assert worst["model"] == points[index][figure] and worst["reference"] == points[index][f"{figure}_reference"]
     assert (worst["within"], worst["points"]) == (17, 18)
+
+
+@pytest.mark.parametrize("share, status", [(0.99, WRITTEN), (1.01, LEFT_OUT)])
+def test_review_point_just_inside_and_just_past_the_bound(share, status):
+    review = [point("fall", 68.0, 0.576, 0.2, share)]
+
+    found = reviewed(eighteen(0.5), review)
+
+    assert found["status"] == status
+    assert found["worst"]["share"] == share and found["worst"]["slew"] == 68.0 and found["worst"]["points"] == 19
+    assert found["review"]["worst"]["share"] == share and found["review"]["points"] == review
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_review_worst_is_the_larger_of_two_points(order):
+    review = [point("fall", 68.0, 0.576, 0.2, 0.7), point("rise", 56.0, 0.36, 0.9, 0.1)][::order]
+
+    found = reviewed(eighteen(0.5), review)
+
+    assert found["review"]["worst"]["share"] == 0.9 and found["review"]["worst"]["slew"] == 56.0
+    assert found["worst"]["share"] == 0.9 and found["status"] == WRITTEN
+
+
+def test_choice_point_worse_than_the_review_stays_the_worst():
+    found = reviewed(eighteen(0.95), [point("fall", 68.0, 0.576, 0.2, 0.3)])
+
+    assert found["worst"]["share"] == 0.95 and found["review"]["worst"]["share"] == 0.3
 
 
 def test_worst_point_refuses_no_points_and_a_nan_share():

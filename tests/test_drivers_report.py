@@ -41,11 +41,17 @@ def test_report_follows_run_and_records():
     rows = [line.split(" | ")[:2] for line in summary.splitlines() if line.startswith("| ") and "_ASAP7_" in line]
     assert rows == [["| INVx8_ASAP7_75t_SL", "tt"], ["| XOR2xp5_ASAP7_75t_L", "tt"], ["| INVx8_ASAP7_75t_SL", "ss"]]
     headings = [
-        "## Summary", "## Written and left-out arcs", "## Stage tables", "## Arcs", "### At tt", "### At ss",
+        "## Summary", "## Written and left-out arcs", "## Review points", "## Stage tables", "## Arcs", "### At tt", "### At ss",
         "## Ties between nets", "## Rejected arcs", "## Left out",
     ]
     assert [line for line in lines if line.startswith("#") and line != lines[0]] == headings
     assert "not run" not in text
+
+    # the review point of A->Y B=1 at 0.9, the arc's worst
+    review = text.split("\n## Review points\n")[1].split("\n## ")[0]
+    assert [line for line in review.splitlines() if line.startswith("| XOR2")] == [
+        "| XOR2xp5_ASAP7_75t_L | tt | A->Y B=1 | fall | 56 | 0.5 | 0.90 | written |"
+    ]
 
     # First landing, larger of delay and slew share per point: 0.8, 2.63 on A->Y B=0 and 0.4, 1.2 on A->Y B=1,
     # and none on B->Y A=0, which it rejected. Printed law: 0.6, 1.1 and 0.3, 1.4 and 0.7, 1.6. Smooth law:
@@ -142,7 +148,7 @@ def test_left_out_arc_is_listed_and_kept_out_of_the_gate(tmp_path):
         # the fall point of A->Y B=1 at a delay of 42.4 ps against 40.0 ps, 1.2 of the 2 ps bound
         arc = record["arcs"][1]
         arc["lumped"]["table"][1].update(delay=42.4, delay_share=1.2)
-        arc["worst"].update(share=1.2, model=42.4, within=1)
+        arc["worst"].update(share=1.2, figure="delay", slew=320.0, load=2.88, model=42.4, reference=40.0, within=2)
         arc["status"] = "left out"
         del arc["gate"]
 
@@ -490,6 +496,10 @@ def no_gate_points(record):
     record["arcs"][1]["gate"]["points"] = []
 
 
+def no_review_worst(record):
+    del record["arcs"][1]["review"]["worst"]
+
+
 def other_figure(record):
     record["arcs"][0]["gate"]["worst"]["figure"] = "power"
 
@@ -511,12 +521,14 @@ def first_landing_of_a_kept_arc(record):
         (left_out_with_gate, "arcs[2] is left out and has a gate"),
         (no_worst, "arcs[1].worst is missing"),
         (no_gate_points, "arcs[1].gate.points = [] is not a list of values"),
+        (no_review_worst, "arcs[1].review.worst is missing"),
         (other_figure, "arcs[0].gate.worst.figure = 'power' is not delay or transition"),
         (no_table_points, "arcs[2].lumped.table is missing, and forms names it"),
         (first_landing_of_a_kept_arc, "arcs[0].lumped.first_landing is missing, and forms names it"),
     ],
     ids=[
-        "unknown status", "written without gate", "left out with gate", "no worst point", "no gate points", "unknown figure",
+        "unknown status", "written without gate", "left out with gate", "no worst point", "no gate points", "no review worst",
+        "unknown figure",
         "no table points", "first landing of a kept arc",
     ],
 )

@@ -8,10 +8,13 @@ import pytest
 
 from ubiety_pi.benches import gate as bench
 from ubiety_pi.drivers.gate import LEFT_OUT, pending_key
+from ubiety_pi.drivers.review import REVIEW_POINTS
 from ubiety_pi.kit import Kit
 
 INVERTER = "INVx8_ASAP7_75t_SL"
-MODELS = Path(__file__).parents[1] / "drivers"
+ROOT = Path(__file__).parents[1]
+MODELS = ROOT / "drivers"
+REVIEW = ["--review-points", str(ROOT / REVIEW_POINTS)]
 
 
 def signoff_environment(monkeypatch, folder, corner="tt"):
@@ -55,7 +58,7 @@ def test_cell_with_no_written_arc_prints_no_worst_share(monkeypatch, tmp_path, c
     pending = tmp_path / "pending"
     pending.write_text(f"{pending_key(INVERTER, 'tt', arc)}    Left out for the test\n")
 
-    status = bench.main(["--cell", INVERTER, "--models", str(models), "--pending", str(pending)])
+    status = bench.main(["--cell", INVERTER, "--models", str(models), "--pending", str(pending), *REVIEW])
 
     printed = capsys.readouterr()
     assert status == 1
@@ -70,15 +73,48 @@ def test_bench_repeats_the_committed_gate(monkeypatch, tmp_path, capsys):
     committed = json.loads((MODELS / "tt.json").read_text())["cells"][INVERTER]
     (arc,) = committed["arcs"]
 
-    assert bench.main(["--cell", INVERTER, "--models", str(MODELS), "--pending", str(tmp_path / "none")]) == 1
+    assert bench.main(["--cell", INVERTER, "--models", str(MODELS), "--pending", str(tmp_path / "none"), *REVIEW]) == 1
     assert "cannot be read" in capsys.readouterr().err
     (tmp_path / "none").write_text("")
-    assert bench.main(["--cell", INVERTER, "--models", str(MODELS), "--pending", str(tmp_path / "none")]) == 0
+    assert bench.main(["--cell", INVERTER, "--models", str(MODELS), "--pending", str(tmp_path / "none"), *REVIEW]) == 0
 
     printed = capsys.readouterr().out
     share = float(re.search(r"^worst_gate_share = (\S+)$", printed, re.M).group(1))
     assert share == pytest.approx(arc["gate"]["share"], abs=1e-4)
-    assert "unlisted_arcs = 0" in printed and "# worst gate point: A->Y," in printed
+    assert "unlisted_arcs = 0" in printed and "# worst gate or review point: A->Y," in printed
+    assert "review points" not in printed
+
+
+@pytest.mark.spice
+def test_review_point_worse_than_the_gate_sets_the_worst_share(monkeypatch, tmp_path, capsys):
+    # the review point is the committed arc's worst choice point, 0.30 against a gate of 0.19
+    signoff_environment(monkeypatch, tmp_path)
+    (arc,) = json.loads((MODELS / "tt.json").read_text())["cells"][INVERTER]["arcs"]
+    choice = arc["worst"]
+    review = tmp_path / "review.yaml"
+    review.write_text(
+        f"points:\n  - {{cell: {INVERTER}, corner: tt, input_edge: {choice['input_edge']}, slew: {choice['slew']}, "
+        f"load: {choice['load']}, found_on: A->Y}}\n"
+    )
+    (tmp_path / "pending").write_text("")
+
+    status = bench.main(["--cell", INVERTER, "--models", str(MODELS), "--pending", str(tmp_path / "pending"), "--review-points", str(review)])
+
+    printed = capsys.readouterr().out
+    assert status == 0 and "A->Y: 1 of 1 review points within" in printed
+    share = float(re.search(r"^worst_gate_share = (\S+)$", printed, re.M).group(1))
+    assert choice["share"] > arc["gate"]["share"]
+    assert share == pytest.approx(choice["share"], abs=1e-4)
+
+
+def test_garbled_review_list_fails_the_bench(monkeypatch, tmp_path, capsys):
+    signoff_environment(monkeypatch, tmp_path)
+    (tmp_path / "pending").write_text("")
+    (tmp_path / "review.yaml").write_text("points:\n  - {cell: INVx8_ASAP7_75t_SL}\n")
+
+    status = bench.main(["--cell", INVERTER, "--pending", str(tmp_path / "pending"), "--review-points", str(tmp_path / "review.yaml")])
+
+    assert status == 1 and "exactly the keys" in capsys.readouterr().err
 
 
 def test_model_file_of_another_supply_fails(monkeypatch, tmp_path, capsys):
@@ -90,5 +126,5 @@ def test_model_file_of_another_supply_fails(monkeypatch, tmp_path, capsys):
     (models / "tt.json").write_text(json.dumps(content))
     (tmp_path / "pending").write_text("")
 
-    assert bench.main(["--cell", INVERTER, "--models", str(models), "--pending", str(tmp_path / "pending")]) == 1
+    assert bench.main(["--cell", INVERTER, "--models", str(models), "--pending", str(tmp_path / "pending"), *REVIEW]) == 1
     assert "ours vdd of the model file 0.77" in capsys.readouterr().err

@@ -9,6 +9,7 @@ import shlex
 import sys
 from pathlib import Path
 
+from .drivers.review import REVIEW_POINTS
 from .kit import CORNERS, Kit, KitError
 
 # forms of the driver check, as drivers.model.CHECKED_FORMS, without loading it to parse arguments
@@ -90,6 +91,7 @@ def _drivers(arguments) -> int:
     from .drivers.committed import corner_file, write_corner
     from .drivers.gate import WRITTEN, describe
     from .drivers.model import characterise_drivers
+    from .drivers.review import points_of, read_points
     from .provenance import commit
     from .spice.runner import connect
 
@@ -98,6 +100,7 @@ def _drivers(arguments) -> int:
     missing = sorted(set(arguments.sample) - set(arguments.cells))
     if missing:
         raise SystemExit(f"sample cells {missing} must be among --cells")
+    review = read_points(Path(arguments.review_points))
     connect(arguments.scheduler)
     out = Path(arguments.out)
     started, wall = core_seconds(), time.time()
@@ -110,7 +113,10 @@ def _drivers(arguments) -> int:
                 print(f"{cell} {corner}: left out by --leave-out, not fitted")
                 continue
             cell_started = core_seconds()
-            model = characterise_drivers(cell, corner, Path(arguments.build), arguments.jobs, kit, forms=tuple(arguments.forms))
+            model = characterise_drivers(
+                cell, corner, Path(arguments.build), arguments.jobs, kit, forms=tuple(arguments.forms),
+                review=tuple(points_of(review, cell, corner)),
+            )
             folder = out / corner
             folder.mkdir(parents=True, exist_ok=True)
             (folder / f"{cell}.json").write_text(json.dumps(model, indent=1))
@@ -165,6 +171,9 @@ def main(argv: list[str] | None = None) -> int:
     drivers.add_argument("--forms", nargs="+", default=list(CHECKED_FORMS), choices=CHECKED_FORMS, help="forms run into the lumped loads")
     drivers.add_argument("--models", help="folder of the corner files CORNER.json, and of sample/CORNER.json with --sample")
     drivers.add_argument("--sample", nargs="*", default=[], help="cells of the sample's corner files")
+    drivers.add_argument(
+        "--review-points", default=str(REVIEW_POINTS), help="points that join the choice points of each written arc"
+    )
     drivers.set_defaults(handler=_drivers)
 
     compare = commands.add_parser("compare-drivers", help="compare rebuilt corner files of driver models with the committed ones")

@@ -1,7 +1,8 @@
 """signoff bench of one sample cell's driver models at one corner, on signoff's header and netlist.
 
-Each arc that drivers/CORNER.json writes runs at its eight gate points against the transistor-level
-cell, and the worst share of the bound is printed with the arc and point that set it. The cell's
+Each arc that drivers/CORNER.json writes runs at its eight gate points, and at the review points of
+its cell and corner, against the transistor-level cell, and the worst share of the bound is
+printed with the arc and point that set it. The cell's
 arcs, from its truth table, are counted where the model file does not write them and
 signoff/pending does not name them. A cell with no written arc prints no worst share and fails.
 """
@@ -20,7 +21,8 @@ from ..correlate.pending import read_pending
 from ..drivers import DriverError
 from ..drivers.gate import WRITTEN, arc_name, describe, point_share, unlisted, worst_arc
 from ..drivers.library import ModelError, read_cell
-from ..drivers.model import gate_points
+from ..drivers.model import gate_points, written_points
+from ..drivers.review import REVIEW_POINTS, points_of, read_points
 from ..kit import KitError, prepare_netlist, subcircuit_ports
 from ..provenance import core_seconds
 from ..spice.runner import SimulationError
@@ -69,13 +71,14 @@ def cell_arcs(context) -> list[dict]:
     ]
 
 
-def run(cell: str, models: Path, pending: Path, workers: int) -> int:
+def run(cell: str, models: Path, pending: Path, review_points: Path, workers: int) -> int:
     settings = _environment()
     corner = settings["SIGNOFF_CORNER"]
     rows, problems = read_pending(pending)
     if problems:
         raise BenchError("; ".join(problems))
     keys = {row.key for row in rows}
+    review = points_of(read_points(review_points), cell, corner)
     model = read_cell(models, corner, cell)
     context = signoff_context(cell, settings, model, workers)
 
@@ -85,18 +88,22 @@ def run(cell: str, models: Path, pending: Path, workers: int) -> int:
         print(f"# {arc_name(arc)}: neither written in {models}/{corner}.json nor named in {pending}")
     print(f"unlisted_arcs = {len(missing)}")
 
-    # gate points of the written arcs
+    # gate and review points of the written arcs
     written = [arc for arc in model["arcs"] if arc.get("status") == WRITTEN]
     if not written:
         print(f"gate: {cell} has no written arc at {corner}, so it prints no worst share", file=sys.stderr)
         return 1
-    results = gate_points(context, model["tables"], written)
-    judged = [(written[index], points) for index, points in sorted(results.items())]
-    for arc, points in judged:
-        within = sum(point_share(point) <= 1.0 for point in points)
-        print(f"# {arc_name(arc)}: {within} of {len(points)} gate points within, worst {max(map(point_share, points)):.3f}")
+    gate = gate_points(context, model["tables"], written)
+    reviewed = written_points(context, model["tables"], written, review, "review references") if review else {}
+    judged = []
+    for index, arc in enumerate(written):
+        for kind, points in (("gate", gate[index]), ("review", reviewed.get(index, []))):
+            if points:
+                within = sum(point_share(point) <= 1.0 for point in points)
+                print(f"# {arc_name(arc)}: {within} of {len(points)} {kind} points within, worst {max(map(point_share, points)):.3f}")
+        judged.append((arc, gate[index] + reviewed.get(index, [])))
     arc, worst = worst_arc(judged)
-    print(f"# worst gate point: {arc_name(arc)}, {describe(worst, model['units'])}")
+    print(f"# worst gate or review point: {arc_name(arc)}, {describe(worst, model['units'])}")
     print(f"worst_gate_share = {worst['share']:.4f}")
     return 0
 
@@ -106,12 +113,13 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--cell", required=True)
     parser.add_argument("--models", type=Path, default=Path("drivers"), help="folder of the committed CORNER.json files")
     parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
+    parser.add_argument("--review-points", type=Path, default=REVIEW_POINTS, help="points run beside the gate points")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice processes at once; signoff runs every corner at once")
     arguments = parser.parse_args(argv)
 
     started = core_seconds()
     try:
-        status = run(arguments.cell, arguments.models, arguments.pending, arguments.jobs)
+        status = run(arguments.cell, arguments.models, arguments.pending, arguments.review_points, arguments.jobs)
     except (BenchError, ModelError, DriverError, KitError, SimulationError, logic.LogicError) as error:
         print(f"gate: {error}", file=sys.stderr)
         return 1

@@ -272,12 +272,17 @@ class TransitionStore:
 
     def fill(self, slews: list[float], loads: list[float], title: str) -> None:
         """Simulate every (slew, load) pair of the two lists not simulated yet, for every arc and edge."""
-        jobs, keys = [], []
-        for arc, input_edge, slew in itertools.product(self.arcs, EDGES, slews):
-            wanted = [load for load in loads if (arc, input_edge, slew, load) not in self.values]
-            if wanted:
-                jobs.append(self.job(arc, input_edge, slew, wanted))
-                keys.append((arc, input_edge, slew, wanted))
+        self.fill_points(list(itertools.product(EDGES, slews, loads)), title)
+
+    def fill_points(self, points: list[tuple[str, float, float]], title: str) -> None:
+        """Simulate every (input edge, slew, load) not simulated yet, for every arc, one job per arc, edge and slew."""
+        missing: dict[tuple, list[float]] = {}
+        for arc, (input_edge, slew, load) in itertools.product(self.arcs, points):
+            loads = missing.setdefault((arc, input_edge, slew), [])
+            if (arc, input_edge, slew, load) not in self.values and load not in loads:
+                loads.append(load)
+        keys = [(arc, input_edge, slew, loads) for (arc, input_edge, slew), loads in missing.items() if loads]
+        jobs = [self.job(arc, input_edge, slew, loads) for arc, input_edge, slew, loads in keys]
         if not jobs:
             return
         results = self.context.run(jobs, title)

@@ -240,6 +240,15 @@ def _check_forms(forms: list[str], name: str) -> None:
         raise ReportError(f"{name}: forms {forms} are not distinct forms of {', '.join(MODELS)} that include {WRITTEN_FORM}")
 
 
+def review_rows(record: dict) -> list[str]:
+    rows = []
+    for arc in record["arcs"]:
+        for point in arc.get("review", {}).get("points", []):
+            cells = [record["cell"], record["corner"], arc_name(arc), point["input_edge"], f"{point['slew']:g}", f"{point['load']:g}"]
+            rows.append(row([*cells, fixed(point_share(point), 2), arc["status"]]))
+    return rows
+
+
 def _check_arc(record: dict, arc: dict, where: str, name: str) -> None:
     """The forms run, the status and the gate of one arc."""
     # An arc that the first landing rejects still runs in the chain forms, so it alone may lack
@@ -261,6 +270,9 @@ def _check_arc(record: dict, arc: dict, where: str, name: str) -> None:
     if status == LEFT_OUT and "gate" in arc:
         raise ReportError(f"{name}: {where} is left out and has a gate")
     worsts = {"worst": arc["worst"]}
+    if "review" in arc:
+        walk(arc["review"], GATE, name, ReportError, f"{where}.review")
+        worsts["review.worst"] = arc["review"]["worst"]
     if "gate" in arc:
         walk(arc["gate"], GATE, name, ReportError, f"{where}.gate")
         worsts["gate.worst"] = arc["gate"]["worst"]
@@ -355,7 +367,8 @@ def render(run: dict, cells: list[dict]) -> str:
         "otherwise. Those points chose the arc, so each written arc is also run at eight points that neither the "
         "fit nor the choice saw. Their slews are the geometric means of the grid's first and middle and of its "
         "middle and last slew, their loads are the same means of its loads, both input edges are run, and the "
-        "arc's gate share is the worst of the eight.",
+        "arc's gate share is the worst of the eight. Review points, where a written arc was found outside the "
+        "bound, join the choice points of every written arc of their cell and corner.",
         "",
         "| model | stages | current | ties |",
         "|---|---|---|---|",
@@ -397,6 +410,20 @@ def render(run: dict, cells: list[dict]) -> str:
         ]
     else:
         lines.append("Every modelled arc was written.")
+
+    reviewed = [line for record in cells for line in review_rows(record)]
+    lines += ["", "## Review points", ""]
+    if reviewed:
+        lines += [
+            "Each review point runs on every arc of its cell and corner that the choice points write, and joins "
+            "those points, so an arc that misses it is left out.",
+            "",
+            "| cell | corner | arc | input | slew (ps) | load (fF) | share | status |",
+            "|---|---|---|---|---|---|---|---|",
+            *reviewed,
+        ]
+    else:
+        lines.append("No review point ran.")
 
     lines += [
         "",

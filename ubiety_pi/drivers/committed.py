@@ -1,8 +1,9 @@
 """The committed driver models, drivers/CORNER.json, and the comparison of a rebuilt sample with them.
 
 A corner file holds, per cell, every arc as written or left out with its worst lumped-load point,
-the written arcs' chains and capacitance matrices, and the coarse stage tables they use with the
-laws fitted beside them. Fine sweeps and point lists stay in the build records.
+its worst review point where review points ran, the written arcs' chains and capacitance
+matrices, and the coarse stage tables they use with the laws fitted beside them. Fine sweeps and
+point lists stay in the build records.
 """
 
 from __future__ import annotations
@@ -63,6 +64,8 @@ def cell_model(record: dict) -> dict:
             ]
             entry["capacitance"] = {"nets": arc["capacitance"]["nets"], "matrix": arc["capacitance"]["matrix"]}
             entry["gate"] = arc["gate"]["worst"]
+        if "review" in arc:
+            entry["review"] = arc["review"]["worst"]
         laws = {form: worst_point(arc["lumped"][form]) for form in LAW_FORMS if form in arc["lumped"]}
         if laws:
             entry["law"] = laws
@@ -162,6 +165,8 @@ def _compare_arc(found: Differences, where: str, built: dict, committed: dict) -
     if not found.same(f"{where} status", built["status"], committed["status"]):
         return
     found.close(f"{where} worst share", built["worst"]["share"], committed["worst"]["share"], 1.0, SHARE_DIFFERENCE)
+    if found.same(f"{where} review run", "review" in built, "review" in committed) and "review" in committed:
+        found.close(f"{where} review share", built["review"]["share"], committed["review"]["share"], 1.0, SHARE_DIFFERENCE)
     if committed["status"] == LEFT_OUT:
         return
     found.same(f"{where} chain", built["chain"], committed["chain"])

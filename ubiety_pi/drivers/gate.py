@@ -54,6 +54,11 @@ def choose(points: list[dict]) -> dict:
     return {"status": WRITTEN if worst["share"] <= 1.0 else LEFT_OUT, "worst": worst}
 
 
+def reviewed(choice: list[dict], review: list[dict]) -> dict:
+    """An arc that the choice points write, judged again with its review points among them."""
+    return {"review": {"points": review, "worst": worst_point(review)}, **choose(choice + review)}
+
+
 def _means(values: list[float]) -> list[float]:
     if len(values) < 3:
         raise DriverError(f"an index of {len(values)} entries has no middle between its first and last")

@@ -31,7 +31,7 @@ from .baseline import STAGE_SHUNT
 from .chain import delay_and_slew as chain_delay_and_slew
 from .decks import ChainArc, StageSweep
 from .fit import FitError, fit_device, held_lines
-from .gate import WRITTEN, WRITTEN_FORM, choose, gate_grid, worst_point
+from .gate import WRITTEN, WRITTEN_FORM, choose, gate_grid, reviewed, worst_point
 from .lumped import LumpedError
 from .lumped import delay_and_slew as lumped_delay_and_slew
 from .table import TableError, coarsest
@@ -196,16 +196,22 @@ def _solve(run: tuple):
         return error
 
 
-def lumped_checks(store: TransitionStore, checks: dict, slews, loads) -> dict:
+def grid_points(slews, loads) -> list[tuple[str, float, float]]:
+    """(input edge, slew, load) of every pair of the two lists on both edges."""
+    return list(itertools.product(EDGES, slews, loads))
+
+
+def lumped_checks(store: TransitionStore, checks: dict, points: list[tuple[str, float, float]]) -> dict:
     """Each model into a capacitor against the transistor-level cell into the same capacitor.
 
     checks maps a key to the arc and a builder of the model's run at (input edge, slew, load,
-    window). The runs of every model go to one process pool, since each is a short integration.
+    window), and points are the (input edge, slew, load) to run. The runs of every model go to
+    one process pool, since each is a short integration.
     """
     context = store.context
     order = []
     for key, (arc, build) in checks.items():
-        for input_edge, slew, load in itertools.product(EDGES, slews, loads):
+        for input_edge, slew, load in points:
             reference = store.values[(arc, input_edge, slew, load)]
             order.append((key, arc, input_edge, slew, load, reference, build(input_edge, slew, load, reference.window)))
     runs = [entry[-1] for entry in order]
@@ -378,24 +384,34 @@ def chain_records(context, netlist, chains: list[ChainArc]) -> tuple[list[dict],
     return tables, records
 
 
-def gate_points(context, tables: list[dict], arcs: list[dict]) -> dict:
-    """The written form of each arc into the gate's eight loads, against the transistor-level cell.
+def written_points(context, tables: list[dict], arcs: list[dict], points: list[tuple[str, float, float]], title: str) -> dict:
+    """The written form of each arc at the points, against the transistor-level cell into the same capacitor.
 
     tables are the cell's stage tables that the arcs' chains name, and the references run on the
     context's own header and netlist. The result maps each arc's position in arcs to its points.
     """
-    slews, loads = gate_grid(*context.kit.grid(context.cell, context.corner.name))
     logic_arcs = [logic.Arc(arc["output"], arc["related"], tuple(arc["side"].items()), arc["sense"]) for arc in arcs]
     store = TransitionStore(context, logic_arcs)
-    store.fill(slews, loads, "gate references")
+    store.fill_points(points, title)
     checks = {index: (logic_arcs[index], chain_runs(context, arc, tables, WRITTEN_FORM)) for index, arc in enumerate(arcs)}
-    return lumped_checks(store, checks, slews, loads)
+    return lumped_checks(store, checks, points)
+
+
+def gate_points(context, tables: list[dict], arcs: list[dict]) -> dict:
+    """Each arc at the gate's eight points, which neither the fit nor the choice saw."""
+    slews, loads = gate_grid(*context.kit.grid(context.cell, context.corner.name))
+    return written_points(context, tables, arcs, grid_points(slews, loads), "gate references")
 
 
 def characterise_drivers(
-    cell: str, corner_name: str, root: Path, workers: int | None = None, kit: Kit | None = None, forms=CHECKED_FORMS
+    cell: str, corner_name: str, root: Path, workers: int | None = None, kit: Kit | None = None, forms=CHECKED_FORMS,
+    review: tuple[tuple[str, float, float], ...] = (),
 ) -> dict:
-    """Every arc's chain of one cell at one corner, checked in each of forms and gated if written."""
+    """Every arc's chain of one cell at one corner, checked in each of forms and gated if written.
+
+    review holds the (input edge, slew, load) of the cell's review points at the corner. They join
+    the choice points of every arc that the 18 points write.
+    """
     unknown = sorted(set(forms) - set(CHECKED_FORMS))
     if unknown or WRITTEN_FORM not in forms:
         raise DriverError(f"forms {list(forms)}: the check runs {', '.join(CHECKED_FORMS)} and needs {WRITTEN_FORM}")
@@ -422,13 +438,19 @@ def characterise_drivers(
         for form in library.FORMS:
             if form in forms:
                 checks[(chain, form)] = (chain.arc, chain_runs(context, records[chain], tables, form))
-    lumped = lumped_checks(store, checks, slews, loads)
+    lumped = lumped_checks(store, checks, grid_points(slews, loads))
 
     arcs = []
     for chain in chains:
         records[chain]["lumped"] = {form: lumped[(chain, form)] for form in forms if (chain, form) in lumped}
         records[chain].update(choose(lumped[(chain, WRITTEN_FORM)]))
         arcs.append(records[chain])
+
+    # review points of the arcs the choice writes
+    chosen = [arc for arc in arcs if arc["status"] == WRITTEN]
+    if chosen and review:
+        for index, points in written_points(context, tables, chosen, list(review), "review references").items():
+            chosen[index].update(reviewed(chosen[index]["lumped"][WRITTEN_FORM], points))
 
     # the gate on the written arcs
     written = [arc for arc in arcs if arc["status"] == WRITTEN]
@@ -442,6 +464,7 @@ def characterise_drivers(
         "temperature": context.corner.temperature,
         "units": {"time": context.conventions.time_unit, "capacitance": context.conventions.capacitance_unit},
         "forms": list(forms),
+        "review": [list(point) for point in review],
         "tables": tables,
         "arcs": arcs,
         "rejected": rejected,

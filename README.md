@@ -199,9 +199,15 @@ and middle and of its middle and last slew, crossed with the same means of its l
 edges. `make run` applies it to every written arc, and two benches that `signoff` runs at each
 corner apply it to the sample cells on `signoff`'s own header and netlist.
 
+An arc can meet the bound at all 26 points and still miss between them. Where such a point is
+found, it joins the review points of `tests/cases/drivers/review_points.yaml` and stays there.
+`make drivers` runs each review point on every arc of its cell and corner that the 18 points
+write, and an arc that misses it is left out like any other. The benches run the review points
+of their cell and corner beside the gate points.
+
 | bench | cell | figure | row |
 |---|---|---|---|
-| `gate_invx8` | INVx8_ASAP7_75t_SL | `worst_gate_share`, the worst share over the gate points of the written arcs | at most 1 |
+| `gate_invx8` | INVx8_ASAP7_75t_SL | `worst_gate_share`, the worst share over the gate points and review points of the written arcs | at most 1 |
 | | | `unlisted_arcs`, the arcs of the cell's truth table neither written nor named in `signoff/pending` | exactly 0 |
 | `gate_xor2xp5` | XOR2xp5_ASAP7_75t_L | as `gate_invx8` | as `gate_invx8` |
 
@@ -217,7 +223,7 @@ CI rebuilds the sample at every corner with the table form only and compares it 
 | Stage table current | 1e-4 of the table's on-current, a tenth of the table's own limit |
 | Capacitance matrix entry | 1e-4 of the matrix's largest entry |
 | Law parameter | 1e-3 of its value |
-| Worst share of an arc, at its choice points and at its gate points | 1e-3 of the bound |
+| Worst share of an arc, at its choice points, its review points and its gate points | 1e-3 of the bound |
 | Stage table axes | 1 nV |
 | Arc list, status and chain | equal |
 
