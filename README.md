@@ -239,18 +239,19 @@ CI rebuilds the sample at every corner with the table form only and compares it 
 | Integration | LSODA with the tables' own slopes as Jacobian, relative tolerance 1e-8 | `chain.respond` |
 
 `ubiety-pi drivers` with the cells and corners of `make drivers` gave the figures below, and
-`reports/drivers.md` gives them per cell, corner and arc. Five cells at three corners and
-FAx1_ASAP7_75t_R at tt and ss ran from an empty cache at 1d2d9f5, FAx1_ASAP7_75t_R at ff on the
-tree committed as e7ca998, and the committed files were written from those runs' caches at
-684f380. Of the 2268 points of the lumped-load check, the table chain keeps 2107 within the bound,
-and 58 of the 126 arcs keep all 18 of theirs and are written.
+`reports/drivers.md` gives them per cell, corner and arc. They come from one run of every cell at
+every corner at 7887a09, which wrote `drivers/ss.json` and its sample. The files of tt and ff were
+written at 684f380 from the caches of empty-cache runs, and the run at 7887a09 agrees with them
+within the tolerances of the sample comparison. Of the 2268 points of the lumped-load check, the
+table chain keeps 2107 within the bound. 58 of the 126 arcs keep all 18 of theirs, and 57 are
+written, because one of them misses its review point.
 
 | cell | written at tt | at ss | at ff | worst gate share |
 |---|---|---|---|---|
 | INVx8_ASAP7_75t_SL | 1 of 1 | 1 of 1 | 1 of 1 | 0.25 |
 | BUFx4_ASAP7_75t_L | 1 of 1 | 1 of 1 | 1 of 1 | 0.26 |
 | AOI22xp5_ASAP7_75t_R | 4 of 12 | 6 of 12 | 6 of 12 | 0.89 |
-| XOR2xp5_ASAP7_75t_L | 4 of 4 | 4 of 4 | 3 of 4 | 0.73 |
+| XOR2xp5_ASAP7_75t_L | 4 of 4 | 3 of 4 | 3 of 4 | 0.68 |
 | MAJx2_ASAP7_75t_SL | 6 of 6 | 6 of 6 | 6 of 6 | 0.65 |
 | FAx1_ASAP7_75t_R | 3 of 18 | 1 of 18 | 3 of 18 | 0.93 |
 
@@ -262,6 +263,14 @@ B to Y of XOR2xp5_ASAP7_75t_L with A low at ff, its slew at 320 ps into 2.88 fF,
 bound. Its output stage holds B at its final level, and at the slowest ramp B spends longest
 between its levels; that cause was not tested. Each left-out arc stands in `signoff/pending`
 with its figures.
+
+B to Y of XOR2xp5_ASAP7_75t_L with A high at ss keeps its 18 points and is left out on its
+review point, its rise slew at 68 ps into 0.576 fF, by 1.06 of the bound. In the charge runs of
+the run at 7887a09, Y takes 0.458 fF of its own with B low and 0.588 fF with B high, where the
+PMOS stack node between the B pull-up and the device gated by net 5 follows Y. The chain takes
+the mean, 0.523 fF. As Y rises, B is low and the B pull-up charges that node from VDD, so the
+chain's rise is slow. A constant matrix cannot hold both states, and the arc stays left out
+until the capacitances depend on the voltages.
 
 | model | points within |
 |---|---|

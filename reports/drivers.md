@@ -2,7 +2,7 @@
 
 The driver of an arc is the chain of stages that the arc passes through from the input pin to the output, integrated as one system of node equations. The current of each stage is its own DC current, swept past both rails and committed as a coarse table that is read through a bicubic spline. This current-source form is the model we write. The modified alpha-power law of the MRTD paper (Section 3.2) is fitted beside it to the same sweeps, once as printed and once with a smooth turn-on. The nets of the chain are tied by a capacitance matrix from transient charge runs, checked against an AC admittance run. Each model is run into a lumped capacitor beside the transistor-level cell at the first, middle and last slew and load of the kit grid, on both input edges, and its share of the bound, 5 % or 2 ps, whichever is larger, is reported here. A point is within the bound when its delay and slew shares are both at most 1.
 
-An arc is written when every one of its points in the table form is within the bound, and left out otherwise. Those points chose the arc, so each written arc is also run at eight points that neither the fit nor the choice saw. Their slews are the geometric means of the grid's first and middle and of its middle and last slew, their loads are the same means of its loads, both input edges are run, and the arc's gate share is the worst of the eight.
+An arc is written when every one of its points in the table form is within the bound, and left out otherwise. Those points chose the arc, so each written arc is also run at eight points that neither the fit nor the choice saw. Their slews are the geometric means of the grid's first and middle and of its middle and last slew, their loads are the same means of its loads, both input edges are run, and the arc's gate share is the worst of the eight. Review points, where a written arc was found outside the bound, join the choice points of every written arc of their cell and corner.
 
 | model | stages | current | ties |
 |---|---|---|---|
@@ -12,7 +12,7 @@ An arc is written when every one of its points in the table form is within the b
 | table | chain | table | matrix as measured from both sides |
 | symmetric ties | chain | table | each tie as measured with the later net ramped |
 
-Modelled by `ubiety-pi drivers --cells INVx8_ASAP7_75t_SL BUFx4_ASAP7_75t_L AOI22xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_L MAJx2_ASAP7_75t_SL FAx1_ASAP7_75t_R --corners tt ss ff --build build/fresh21 --out build/drivers --models drivers --sample INVx8_ASAP7_75t_SL XOR2xp5_ASAP7_75t_L` at commit 684f380 in 12.5 minutes of wall time and 32.6 core minutes, and written by `ubiety-pi report-drivers`.
+Modelled by `ubiety-pi drivers --cells INVx8_ASAP7_75t_SL BUFx4_ASAP7_75t_L AOI22xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_L MAJx2_ASAP7_75t_SL FAx1_ASAP7_75t_R --corners tt ss ff --out build/drivers --models drivers --sample INVx8_ASAP7_75t_SL XOR2xp5_ASAP7_75t_L` at commit 7887a09 in 17.8 minutes of wall time and 102.1 core minutes, and written by `ubiety-pi report-drivers`.
 
 ## Summary
 
@@ -29,7 +29,7 @@ Each worst share is taken over every modelled arc of the cell and every point of
 | INVx8_ASAP7_75t_SL | ss | 1 | 0 | 1/1 | 3.30 | 15/18 | 3.61 | 15/18 | 2.01 | 15/18 | 0.21 | 18/18 | A->Y, rise input, 320 ps, 5.76 fF | 0.14 | A->Y, rise input, 113.137 ps, 16.2917 fF |
 | BUFx4_ASAP7_75t_L | ss | 1 | 0 | 1/1 | 1.44 | 13/18 | 1.14 | 15/18 | 1.19 | 12/18 | 0.58 | 18/18 | A->Y, rise input, 320 ps, 2.88 fF | 0.26 | A->Y, fall input, 113.137 ps, 8.14587 fF |
 | AOI22xp5_ASAP7_75t_R | ss | 12 | 0 | 6/12 | 5.16 | 151/216 | 4.86 | 168/216 | 2.63 | 172/216 | 1.83 | 206/216 | A2->Y A1=1 B2=1 B1=0, fall input, 40 ps, 0.36 fF | 0.89 | B1->Y A1=1 A2=0 B2=1, rise input, 113.137 ps, 1.01823 fF |
-| XOR2xp5_ASAP7_75t_L | ss | 4 | 0 | 4/4 | 3.01 | 41/72 | 2.71 | 58/72 | 2.76 | 60/72 | 0.96 | 72/72 | B->Y A=1, fall input, 40 ps, 0.36 fF | 0.73 | B->Y A=1, fall input, 113.137 ps, 1.01823 fF |
+| XOR2xp5_ASAP7_75t_L | ss | 4 | 0 | 3/4 | 3.01 | 41/72 | 2.71 | 58/72 | 2.76 | 60/72 | 0.96 | 72/72 | B->Y A=1, fall input, 40 ps, 0.36 fF | 0.68 | B->Y A=0, rise input, 14.1421 ps, 1.01823 fF |
 | MAJx2_ASAP7_75t_SL | ss | 6 | 0 | 6/6 | 4.57 | 77/108 | 2.23 | 91/108 | 1.48 | 87/108 | 0.83 | 108/108 | B->Y A=0 C=1, fall input, 320 ps, 1.44 fF | 0.65 | B->Y A=0 C=1, fall input, 113.137 ps, 4.07294 fF |
 | FAx1_ASAP7_75t_R | ss | 18 | 0 | 1/18 | 11.00 | 187/324 | 4.00 | 198/324 | 5.38 | 227/324 | 2.44 | 272/324 | A->SN B=0 CI=0, rise input, 320 ps, 0.72 fF | 0.40 | B->SN A=0 CI=1, rise input, 113.137 ps, 2.03647 fF |
 | INVx8_ASAP7_75t_SL | ff | 1 | 0 | 1/1 | 4.29 | 14/18 | 5.14 | 14/18 | 3.06 | 14/18 | 0.39 | 18/18 | A->Y, fall input, 320 ps, 5.76 fF | 0.25 | A->Y, rise input, 113.137 ps, 16.2917 fF |
@@ -74,6 +74,7 @@ The arcs below are left out, each with the table-form point that sets its worst 
 | AOI22xp5_ASAP7_75t_R | ss | A2->Y A1=1 B2=0 B1=1 | 1.65 | slew 27.78 ps against 24.48 ps, fall input at 40 ps into 0.36 fF |
 | AOI22xp5_ASAP7_75t_R | ss | A2->Y A1=1 B2=1 B1=0 | 1.83 | slew 29.80 ps against 26.14 ps, fall input at 40 ps into 0.36 fF |
 | AOI22xp5_ASAP7_75t_R | ss | B1->Y A1=0 A2=1 B2=1 | 1.26 | delay 55.17 ps against 58.87 ps, fall input at 320 ps into 0.36 fF |
+| XOR2xp5_ASAP7_75t_L | ss | B->Y A=1 | 1.06 | slew 36.72 ps against 34.59 ps, fall input at 68 ps into 0.576 fF |
 | FAx1_ASAP7_75t_R | ss | A->CON B=0 CI=1 | 2.07 | slew 50.92 ps against 56.79 ps, fall input at 5 ps into 0.72 fF |
 | FAx1_ASAP7_75t_R | ss | A->CON B=1 CI=0 | 1.43 | slew 35.63 ps against 38.50 ps, rise input at 5 ps into 0.72 fF |
 | FAx1_ASAP7_75t_R | ss | B->CON A=0 CI=1 | 2.22 | slew 50.69 ps against 57.01 ps, fall input at 5 ps into 0.72 fF |
@@ -113,6 +114,17 @@ The arcs below are left out, each with the table-form point that sets its worst 
 | FAx1_ASAP7_75t_R | ff | CI->SN A=0 B=1 | 4.44 | slew 18.47 ps against 27.34 ps, rise input at 5 ps into 0.72 fF |
 | FAx1_ASAP7_75t_R | ff | CI->SN A=1 B=0 | 5.27 | slew 15.46 ps against 26.00 ps, fall input at 5 ps into 0.72 fF |
 | FAx1_ASAP7_75t_R | ff | CI->SN A=1 B=1 | 2.07 | delay 39.55 ps against 35.40 ps, fall input at 320 ps into 0.72 fF |
+
+## Review points
+
+Each review point runs on every arc of its cell and corner that the choice points write, and joins those points, so an arc that misses it is left out.
+
+| cell | corner | arc | input | slew (ps) | load (fF) | share | status |
+|---|---|---|---|---|---|---|---|
+| XOR2xp5_ASAP7_75t_L | ss | A->Y B=0 | fall | 68 | 0.576 | 0.31 | written |
+| XOR2xp5_ASAP7_75t_L | ss | A->Y B=1 | fall | 68 | 0.576 | 0.64 | written |
+| XOR2xp5_ASAP7_75t_L | ss | B->Y A=0 | fall | 68 | 0.576 | 0.35 | written |
+| XOR2xp5_ASAP7_75t_L | ss | B->Y A=1 | fall | 68 | 0.576 | 1.06 | left out |
 
 ## Stage tables
 
@@ -211,7 +223,7 @@ The chain runs from the input pin through the output net of each stage. A net th
 | XOR2xp5_ASAP7_75t_L | A->Y B=0 | A -> 5 -> Y (stage Y holds A) | 1.96 | 0.99 | 1.04 | 0.59 | 0.58 | written | 0.27 | 0.26 |
 | XOR2xp5_ASAP7_75t_L | A->Y B=1 | A -> Y | 1.96 | 1.90 | 2.76 | 0.51 | 1.22 | written | 0.38 | 2.49 |
 | XOR2xp5_ASAP7_75t_L | B->Y A=0 | B -> 5 -> Y (stage Y holds B) | 2.43 | 1.35 | 1.22 | 0.87 | 0.86 | written | 0.68 | 1.15 |
-| XOR2xp5_ASAP7_75t_L | B->Y A=1 | B -> Y | 3.01 | 2.71 | 1.81 | 0.96 | 0.90 | written | 0.73 | 1.69 |
+| XOR2xp5_ASAP7_75t_L | B->Y A=1 | B -> Y | 3.01 | 2.71 | 1.81 | 0.96 | 0.90 | left out | left out | 1.69 |
 | MAJx2_ASAP7_75t_SL | A->Y B=0 C=1 | A -> 6 -> Y | 3.87 | 2.14 | 1.48 | 0.47 | 0.49 | written | 0.28 | 0.03 |
 | MAJx2_ASAP7_75t_SL | A->Y B=1 C=0 | A -> 6 -> Y | 3.99 | 1.96 | 1.33 | 0.30 | 0.31 | written | 0.13 | 1.04 |
 | MAJx2_ASAP7_75t_SL | B->Y A=0 C=1 | B -> 6 -> Y | 4.49 | 2.23 | 1.44 | 0.83 | 0.69 | written | 0.65 | 0.07 |
