@@ -32,7 +32,11 @@ The library is built for six drivers: INVx8_ASAP7_75t_SL, BUFx4_ASAP7_75t_L,
 AOI22xp5_ASAP7_75t_R, XOR2xp5_ASAP7_75t_L, MAJx2_ASAP7_75t_SL and FAx1_ASAP7_75t_R with its two
 outputs CON and SN. FAx1_ASAP7_75t_R is left out of all three libraries for now, for the reasons
 that `signoff/pending` gives. Each input and output pair gets one timing group whose tables hold, at each grid point, the
-slowest of the side states that sensitise the input. Where those side states give both senses,
+slowest of the side states that sensitise the input. A cell at a faster side state is therefore
+timed slow, and a hold check through it is optimistic. A timed path through
+AOI22xp5_ASAP7_75t_R at its fastest side state already fails the 10 % bound for whole timed
+paths. OpenSTA takes the slew of the unconditional group at an XOR2xp5_ASAP7_75t_L output even
+with the other input tied. Where those side states give both senses,
 as on XOR2xp5_ASAP7_75t_L and the SN output of FAx1_ASAP7_75t_R, the group is `non_unate` and is
 followed by one group per side state, with that state as its `when` and `sdf_cond` and its own
 sense and tables. Internal power is written once for each pair, as the largest energy over its
