@@ -2,9 +2,9 @@
 
 Each arc that drivers/CORNER.json writes runs at its eight gate points, and at the review points of
 its cell and corner, against the transistor-level cell, and the worst share of the bound is
-printed with the arc and point that set it. The cell's
-arcs, from its truth table, are counted where the model file does not write them and
-signoff/pending does not name them. A cell with no written arc prints no worst share and fails.
+printed with the arc and point that set it. The cell's arcs, from its truth table, are counted
+where the model file does not write them and signoff/pending does not name them. A cell with no
+written arc prints no worst share and fails.
 """
 
 from __future__ import annotations
